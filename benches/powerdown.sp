@@ -1,0 +1,46 @@
+yamrefpipe powerdown: supply and bias-source current in power-down
+* ============================================================================
+* powerdown.sp   whole converter held in power-down, clock running
+* ============================================================================
+
+.include ../top/adc_core.sp
+.include trimdrive.sp
+.include ibias_source.sp
+.include converter.sp
+
+.param period=200n trim1=64 trim2=64
+
+* ----------------------------------------------------------------------------
+* Power-down held, input at mid-scale
+* ----------------------------------------------------------------------------
+
+vpd  pdd  0 {vdd}
+vpdb pdbd 0 0
+vinp inpd 0 0.9
+vinn innd 0 0.9
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+* Currents are taken from a transient with the clock running, because a
+* failed operating point would fall back to a transient one unseen.
+.option klu
+.tran 0.25n 2u 0 2n
+.save v(vdda) v(ibias) i(vvdda) i(vsource)
+
+.control
+run
+meas tran ivdda   avg i(vvdda)   from=1u to=2u
+meas tran isource avg i(vsource) from=1u to=2u
+meas tran vddmean avg v(vdda)    from=1u to=2u
+meas tran pinmax  max v(ibias)   from=0  to=2u
+meas tran pinmin  min v(ibias)   from=0  to=2u
+echo "ivdda $&ivdda" > supply.txt
+echo "isource $&isource" >> supply.txt
+echo "vdd $&vddmean" >> supply.txt
+echo "pinmax $&pinmax" >> supply.txt
+echo "pinmin $&pinmin" >> supply.txt
+.endc
+
+.end

@@ -1,0 +1,107 @@
+* ============================================================================
+* ota.sp      scaled folded-cascode OTA with SC CMFB
+* ============================================================================
+
+.subckt ota inp inn outp outn vcm bias phi1 phi1b phi2 phi2b pd vdda vssa params: scale=0.5
+
+* ----------------------------------------------------------------------------
+* Input pair and tail
+* ----------------------------------------------------------------------------
+XM1 fn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w={12*scale} l=0.5 ad={3.48*scale} as={3.48*scale} pd={2*(12*scale+0.29)} ps={2*(12*scale+0.29)} ; lvt for tail headroom at 0.9 V CM, gm/ID 16, 30 uA, gm 0.48 mS
+XM2 fp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w={12*scale} l=0.5 ad={3.48*scale} as={3.48*scale} pd={2*(12*scale+0.29)} ps={2*(12*scale+0.29)} ; matched to XM1
+XM0 tail bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m={24*scale}                                          ; 24 units, 60 uA, gm/ID 8
+
+* ----------------------------------------------------------------------------
+* Folding sources and cascodes
+* ----------------------------------------------------------------------------
+* Mirrored PMOS and sink devices are built of equal fingers (m) because
+* narrow-width effects make the current far from proportional to w.
+XM3 fp vbp vdda vdda sky130_fd_pr__pfet_01v8 w={3*scale} l=1 ad={0.87*scale} as={0.87*scale} pd={2*(3*scale+0.29)} ps={2*(3*scale+0.29)} m=3          ; 3 fingers of the vbp diode, 45 uA, gm/ID 5 for low folding noise
+XM4 fn vbp vdda vdda sky130_fd_pr__pfet_01v8 w={3*scale} l=1 ad={0.87*scale} as={0.87*scale} pd={2*(3*scale+0.29)} ps={2*(3*scale+0.29)} m=3          ; matched to XM3
+XM5 outp vbpc fp vdda sky130_fd_pr__pfet_01v8 w={13*scale} l=0.5 ad={3.77*scale} as={3.77*scale} pd={2*(13*scale+0.29)} ps={2*(13*scale+0.29)}        ; gm/ID 12, 15 uA, folding pole near 1 GHz
+XM6 outn vbpc fn vdda sky130_fd_pr__pfet_01v8 w={13*scale} l=0.5 ad={3.77*scale} as={3.77*scale} pd={2*(13*scale+0.29)} ps={2*(13*scale+0.29)}        ; matched to XM5
+XM7 outp vbnc sp vssa sky130_fd_pr__nfet_01v8 w={3*scale} l=0.5 ad={0.87*scale} as={0.87*scale} pd={2*(3*scale+0.29)} ps={2*(3*scale+0.29)}           ; gm/ID 12, 15 uA, output cascode
+XM8 outn vbnc sn vssa sky130_fd_pr__nfet_01v8 w={3*scale} l=0.5 ad={0.87*scale} as={0.87*scale} pd={2*(3*scale+0.29)} ps={2*(3*scale+0.29)}           ; matched to XM7
+XM9 sp cmc vssa vssa sky130_fd_pr__nfet_01v8 w={1.7*scale} l=4 ad={0.493*scale} as={0.493*scale} pd={2*(1.7*scale+0.29)} ps={2*(1.7*scale+0.29)} m=2  ; long sink, 2 fingers, 15 uA, gm/ID 5, CMFB input
+XM10 sn cmc vssa vssa sky130_fd_pr__nfet_01v8 w={1.7*scale} l=4 ad={0.493*scale} as={0.493*scale} pd={2*(1.7*scale+0.29)} ps={2*(1.7*scale+0.29)} m=2 ; matched to XM9
+
+* ----------------------------------------------------------------------------
+* Bias branches
+* ----------------------------------------------------------------------------
+XMB0 bias bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2                                                    ; input diode, 2 units of 2.5 uA, gm/ID 8, pin near 0.8 V
+XMB1 vbp bias vssa vssa sky130_fd_pr__nfet_01v8 w={4.8*scale} l=2 ad={1.392*scale} as={1.392*scale} pd={2*(4.8*scale+0.29)} ps={2*(4.8*scale+0.29)} ; 6 units, 15 uA for the vbp diode
+XMB2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w={3*scale} l=1 ad={0.87*scale} as={0.87*scale} pd={2*(3*scale+0.29)} ps={2*(3*scale+0.29)}          ; one finger of XM3
+XMB3 vbpc bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2                                                    ; 2 units, 5 uA for the vbpc diode
+XMB4 vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78                                                        ; dense diode, vbpc near 0.2 V
+XMB5 vbnc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58                                                         ; about 6 uA from vbp at every scale
+XMB6 vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42                                                       ; dense diode, vbnc near 1.2 V
+
+* ----------------------------------------------------------------------------
+* CMFB reference replica
+* ----------------------------------------------------------------------------
+* One output branch at half current with its folded current removed sets
+* vbref, the sink gate that puts the output CM at vcm.
+XMR1 rf vbp vdda vdda sky130_fd_pr__pfet_01v8 w={3*scale} l=1 ad={0.87*scale} as={0.87*scale} pd={2*(3*scale+0.29)} ps={2*(3*scale+0.29)}             ; one finger of XM3, 15 uA
+XMR2 vbref vbpc rf vdda sky130_fd_pr__pfet_01v8 w={6.5*scale} l=0.5 ad={1.885*scale} as={1.885*scale} pd={2*(6.5*scale+0.29)} ps={2*(6.5*scale+0.29)} ; XM5 density, 7.5 uA
+XMR3 vbref vbnc rs vssa sky130_fd_pr__nfet_01v8 w={1.7*scale} l=0.5 ad={0.493*scale} as={0.493*scale} pd={2*(1.7*scale+0.29)} ps={2*(1.7*scale+0.29)} ; near XM7 density, 0.42 minimum at scale 0.25
+XMR4 rs vbref vssa vssa sky130_fd_pr__nfet_01v8 w={1.7*scale} l=4 ad={0.493*scale} as={0.493*scale} pd={2*(1.7*scale+0.29)} ps={2*(1.7*scale+0.29)}   ; one finger of XM9, cascoded diode
+XMR6 rf vcm rt vssa sky130_fd_pr__nfet_01v8_lvt w={3*scale} l=0.5 ad={0.87*scale} as={0.87*scale} pd={2*(3*scale+0.29)} ps={2*(3*scale+0.29)}         ; XM1 density at vcm, so its drain current tracks the pair
+XMR5 rt bias vssa vssa sky130_fd_pr__nfet_01v8 w={2.4*scale} l=2 ad={0.696*scale} as={0.696*scale} pd={2*(2.4*scale+0.29)} ps={2*(2.4*scale+0.29)}    ; 3 units, 7.5 uA, a quarter of the tail at the tail's drain voltage
+
+* ----------------------------------------------------------------------------
+* Switched-capacitor CMFB
+* ----------------------------------------------------------------------------
+XCSP outp cmc sky130_fd_pr__cap_mim_m3_1     w={sqrt(30*scale)-0.15} l={sqrt(30*scale)-0.15}          ; storage 60 fF, 6% of the stage-1 load
+XCSN outn cmc sky130_fd_pr__cap_mim_m3_1     w={sqrt(30*scale)-0.15} l={sqrt(30*scale)-0.15}          ; matched to XCSP
+XCRP rpa rpb sky130_fd_pr__cap_mim_m3_1      w={sqrt(180*scale)-0.15} l={sqrt(180*scale)-0.15}        ; refresh 360 fF, six times the storage for fast rail recovery
+XCRN rna rnb sky130_fd_pr__cap_mim_m3_1      w={sqrt(180*scale)-0.15} l={sqrt(180*scale)-0.15}        ; matched to XCRP
+XNJ1 rpa phi1 outp vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; refresh join, gate areas matched for low net injection
+XPJ1 rpa phi1b outp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; refresh join, gate areas matched for low net injection
+XNJ2 rpb phi1 cmc vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26    ; refresh join
+XPJ2 rpb phi1b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; refresh join
+XNJ3 rna phi1 outn vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; refresh join
+XPJ3 rna phi1b outn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; refresh join
+XNJ4 rnb phi1 cmc vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26    ; refresh join
+XPJ4 rnb phi1b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; refresh join
+XNR1 rpa phi2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26    ; recharge to vcm
+XPR1 rpa phi2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; recharge to vcm
+XNR2 rpb phi2 vbref vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; recharge to vbref
+XPR2 rpb phi2b vbref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; recharge to vbref
+XNR3 rna phi2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26    ; recharge to vcm
+XPR3 rna phi2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; recharge to vcm
+XNR4 rnb phi2 vbref vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; recharge to vbref
+XPR4 rnb phi2b vbref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; recharge to vbref
+
+* ----------------------------------------------------------------------------
+* Power-down and release hold
+* ----------------------------------------------------------------------------
+* The outputs sit at vcm and cmc at vbref from pd until a small mirror
+* current from vbp has charged XCH past the NAND threshold, about five
+* clocks after bias returns, so the storage capacitors start charged right.
+XINVPD pd vssa vssa vdda vdda pdb sky130_fd_sc_hd__inv_1                                             ; pd complement
+XMH1 ramp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42         ; about 0.4 uA, sets the release delay
+XMH2 ramp pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42       ; clears the delay in pd
+XCH ramp vssa sky130_fd_pr__cap_mim_m3_1     w=13.992 l=13.992                                       ; ramp to the NAND threshold in about 1 us
+XHOLD pdb ramp vssa vssa vdda vdda hold sky130_fd_sc_hd__nand2_1                                     ; hold at once in pd, late at release
+XINVH hold vssa vssa vdda vdda run sky130_fd_sc_hd__inv_1                                            ; hold complement
+XNH1 outp hold vcm vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; output hold, 500 ohm against the start-up current
+XPH1 outp run vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; output hold, 500 ohm against the start-up current
+XNH2 outn hold vcm vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; output hold
+XPH2 outn run vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; output hold
+XNH3 cmc hold vbref vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; control hold
+XPH3 cmc run vbref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; control hold
+XMP1 bias pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42       ; pin and NMOS mirrors off
+XMP2 vbref pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42      ; sinks off through the hold
+XMP3 vbnc pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42       ; NMOS cascodes off
+XMP4 vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42       ; PMOS sources off
+XMP5 vbpc pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42      ; PMOS cascodes off
+
+* ----------------------------------------------------------------------------
+* Wire
+* ----------------------------------------------------------------------------
+cw_outp outp vssa {10e-15*scale} ; wire
+cw_outn outn vssa {10e-15*scale} ; wire
+cw_fp   fp   vssa 5f             ; wire
+cw_fn   fn   vssa 5f             ; wire
+
+.ends ota
