@@ -52,6 +52,8 @@ vinn innd 0 pwl(
 set wr_singlescale
 set wr_vecnames
 run
+* analysis and expansion times stay in the log
+rusage all
 meas tran qvdda   integ i(vvdda)   from=1.01u to=7.01u
 meas tran qsource integ i(vsource) from=1.01u to=7.01u
 meas tran vddmean avg v(vdda) from=1.01u to=7.01u

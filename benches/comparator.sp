@@ -29,7 +29,8 @@ XRlad8 tap7 tap8 vssa sky130_fd_pr__res_high_po_1p41 l=5
 * Stimuli
 * ----------------------------------------------------------------------------
 * Strobes rise at 50 ns + k x 100 ns. Inputs and force levels change on the
-* 100 ns grid, 50 ns ahead of the strobe that uses them.
+* 100 ns grid, 50 ns ahead of the strobe that uses them, except the force
+* levels, which move 10 ns before a strobe ends as they do in the converter.
 *   k  0 to 31   subadc ramp across +150 mV, flash across +300 mV
 *   k 32 to 63   subadc ramp across -150 mV, flash across -300 mV
 *   k 64 to 73   subadc delay step and forced sequence, flash ramp across 0
@@ -51,8 +52,8 @@ efinn finnsrc cm flashdiff 0 -0.5
 rfinp finpsrc finp 50
 rfinn finnsrc finn 50
 
-vfe forceensrc 0 pwl(0 0 6600n 0 6600.5n {vdd} 7000n {vdd} 7000.5n 0 7200n 0 7200.5n {vdd} 7300n {vdd} 7300.5n 0)
-vfv forcevalsrc 0 pwl(0 0 6600n 0 6600.5n {vdd} 6700n {vdd} 6700.5n 0 6900n 0 6900.5n {vdd} 7200n {vdd} 7200.5n 0)
+vfe forceensrc 0 pwl(0 0 6580n 0 6580.5n {vdd} 6980n {vdd} 6980.5n 0 7180n 0 7180.5n {vdd} 7280n {vdd} 7280.5n 0)
+vfv forcevalsrc 0 pwl(0 0 6580n 0 6580.5n {vdd} 6680n {vdd} 6680.5n 0 6880n 0 6880.5n {vdd} 7180n {vdd} 7180.5n 0)
 rfe forceensrc force_en 50
 rfv forcevalsrc force_val 50
 
@@ -121,8 +122,8 @@ meas tran tstrobe when v(strobe)=half rise=1 td=6440n
 meas tran tdp     when v(dp)=half     rise=1 td=6440n
 let delay_ns = (tdp - tstrobe)/1n
 
-* Forced sequence, strobes 64 to 73, checked after the decision and again
-* after the force inputs have moved for the next strobe
+* Forced sequence, strobes 64 to 73, checked at the end of each strobe and
+* 55 ns later, both after the force inputs have moved for the next strobe.
 * Expected decisions are stored as D + 1.
 compose expect values 2 0 2 1 1 2 2 0 1 1
 let force_errors = 0

@@ -31,6 +31,8 @@ vinn innd 0 0.9
 
 .control
 run
+* analysis and expansion times stay in the log
+rusage all
 meas tran ivdda   avg i(vvdda)   from=1u to=2u
 meas tran isource avg i(vsource) from=1u to=2u
 meas tran vddmean avg v(vdda)    from=1u to=2u

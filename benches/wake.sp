@@ -34,6 +34,8 @@ vinn innd 0 {0.9 - 0.54/2}
 set wr_singlescale
 set wr_vecnames
 run
+* analysis and expansion times stay in the log
+rusage all
 meas tran vddmean avg v(vdda) from=0 to=6.6u
 echo "vdd $&vddmean" > supply.txt
 echo "period 200e-9" >> supply.txt

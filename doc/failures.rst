@@ -83,6 +83,27 @@ is named.
    The NMOS mirror's drain sat 0.3 V below the diode's. Wider NMOS and PMOS
    devices lowered both overdrives and left 2.7%.
 
+2.6 Force reaching the outputs during the strobe.
+   The strobe stays high until just after the next clock edge, at which the
+   controller launches force1 and force2, so a register open for the whole
+   strobe let a force change through. A write window made of a long-channel
+   inverter and a 32 fF MIM capacitor now closes the register 8 to 10 ns
+   after the strobe rises. With the window tied open the comparator bench
+   counts 10 force errors, with it none.
+
+2.7 Phase drivers leaking 2.4 uA in power-down at ff_hot.
+   The first custom drivers used standard-Vt PMOS devices. Every PMOS in
+   clkgen and subadc is now hvt, and clkgen leaks 0.0095 uA.
+
+2.8 Non-overlap of 1.86 ns at tt.
+   The first two-inverter delay was too short (early lead 0.89 ns). Longer
+   channels (L of 3, 2, 2 and 0.5 um) give 3.07 ns at tt and 2.65 ns at
+   ff_hot.
+
+2.9 Slow phase edges at ss_cold.
+   A 30 um hvt PMOS driver rose in 1.30 ns into 2 pF. A 40 um device gives
+   0.99 ns.
+
 3. References and trim DACs
 ---------------------------
 
@@ -125,6 +146,17 @@ is named.
    The channel charge of a start diode switched at one terminal was drawn
    from the line. The switch now isolates the whole start diode.
 
+3.9 Complementary trim steering failed at ss_cold.
+   The refbuf's PMOS trim diodes hold outn at 0.54 to 0.70 V, where a PMOS
+   switch with its bulk at vdda cannot pass 0.1 uA, so the unit node fell
+   to 3 mV and the span to 1.98% at tt. The outn switch is now an NMOS on a
+   shared steer line.
+
+3.10 Trim units in triode.
+   A steer gate tied to the bias pin left the unit drains at 18 to 89 mV. A
+   small diode branch now sets the steer line about 0.35 V above the switch
+   threshold.
+
 4. Testbenches
 --------------
 
@@ -135,6 +167,14 @@ is named.
    the residue bench, 2 ns in the whole-converter benches) and uses KLU,
    which cut a 200 ns stretch from about 2000 points to 270.
 
-4.2 Start-up count capped under its limit.
+4.2 Whole-converter benches past 45 minutes.
+   ngspice expands every kit transistor with its own copies of the model
+   bins, which took 154 s for the 2400 devices of the residue bench and grew
+   faster than the device count. The converter held about 4800 devices, and
+   the adc bench did not finish within 45 minutes. The subadc (162 to 94
+   devices), the clock generator (626 to 76) and the trim DAC (661 to 401)
+   were rebuilt with fewer devices and the same function.
+
+4.3 Start-up count capped under its limit.
    The start-up bench reported 8 clocks when a level was never reached,
    which would pass a limit of 10. It now reports 99 in that case.
