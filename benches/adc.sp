@@ -44,7 +44,7 @@ vinn innd 0 pwl(
 * KLU and a 2 ns step limit keep the whole converter near 20 CPU-minutes.
 .option klu
 .tran 0.25n 8.3u 0 2n
-.save v(clk) v(inp) v(inn) i(vvdda) i(vsource)
+.save v(clk) v(inp) v(inn) v(vdda) i(vvdda) i(vsource)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8) v(raw9)
 + v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17) v(raw18)
 

@@ -175,6 +175,13 @@ is named.
    devices), the clock generator (626 to 76) and the trim DAC (661 to 401)
    were rebuilt with fewer devices and the same function.
 
-4.3 Start-up count capped under its limit.
+4.3 Residue scattered by 1.4 mV.
+   At ngspice's default reltol of 1e-3 the stage-1 residue moved by up to
+   1.4 mV from one input to the next, with no bow, because Newton stops
+   within about 0.9 mV on a 0.9 V node and the summing nodes keep that
+   error as charge. The residue bench runs at reltol 1e-4. The record is
+   signoff/attempts/residue-1.txt.
+
+4.4 Start-up count capped under its limit.
    The start-up bench reported 8 clocks when a level was never reached,
    which would pass a limit of 10. It now reports 99 in that case.

@@ -69,3 +69,13 @@ def test_capture_outside_the_run_fails():
     time = np.linspace(0, 1, 11)
     with pytest.raises(MeasurementError):
         capture.levels_at(time, time, np.array([1.5]), 0.5)
+
+
+def test_margin_leaves_out_the_settling_from_the_operating_point():
+    time, clock, raw = pipeline_waves(INPUTS)
+    raw[5] = raw[5].copy()
+    # a latch resolving just after the first rising edge, before any strobe
+    raw[5][(time > 11e-9) & (time < 60e-9)] = 1.8 - raw[5][(time > 11e-9) & (time < 60e-9)]
+    margin = capture.smallest_margin(time, clock, raw, 1.8)
+    assert margin == pytest.approx(PERIOD / 2 - 2e-9, abs=0.3e-9)
+    assert capture.smallest_margin(time, clock, raw, 1.8, start=0) < 2e-9

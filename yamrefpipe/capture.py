@@ -97,18 +97,24 @@ def capture(time, clock, raw, vdd):
     return codes, falling[: len(codes)], ready
 
 
-def smallest_margin(time, clock, raw, vdd):
-    """Smallest time in seconds between a raw-bit transition and an edge that captures it."""
+def smallest_margin(time, clock, raw, vdd, start=None):
+    """Smallest time in seconds between a raw-bit transition and an edge that captures it.
+
+    Transitions before start are left out. By default start is the first
+    falling clock edge, before which no strobe has fired and the latches
+    only settle from the operating point.
+    """
     threshold = vdd / 2
     rising = crossings(time, clock, threshold, +1)
     falling = crossings(time, clock, threshold, -1)
     if len(rising) < 2 or len(falling) < 2:
         raise MeasurementError("the clock has too few edges")
+    start = falling[0] if start is None else start
     worst = np.inf
     for bit, wave in raw.items():
         stage = STAGES + 1 if bit < FLASH_BITS else (20 - bit) // 2
         edges = falling if stage <= STAGES and stage_edge(stage) == "falling" else rising
         changes = np.concatenate([crossings(time, wave, threshold, +1), crossings(time, wave, threshold, -1)])
-        for change in changes:
+        for change in changes[changes > start]:
             worst = min(worst, np.min(np.abs(edges - change)))
     return worst

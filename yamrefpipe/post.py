@@ -102,9 +102,8 @@ def residue_bench(folder):
     scalars = read_scalars(folder / "residue.txt")
     vdd, count = scalars["vdd"], int(scalars["inputs"])
     table = read_table(folder / "sweep.txt")
-    _, settled, _, _ = sample_residues(table, vdd, SAMPLE_BEFORE)
+    _, settled, inputs, decisions = sample_residues(table, vdd, SAMPLE_BEFORE)
     _, early, _, _ = sample_residues(table, vdd, SAMPLE_BEFORE + SETTLE_BEFORE)
-    _, _, inputs, decisions = sample_residues(table, vdd, SAMPLE_BEFORE)
     first = int(scalars["first"])
     chosen = slice(first, first + count)
     if len(settled[chosen]) != count:
