@@ -179,7 +179,9 @@ is named.
    At ngspice's default reltol of 1e-3 the stage-1 residue moved by up to
    1.4 mV from one input to the next, with no bow, because Newton stops
    within about 0.9 mV on a 0.9 V node and the summing nodes keep that
-   error as charge. The residue bench runs at reltol 1e-4. The record is
+   error as charge. The residue bench runs at reltol 1e-4, where the row
+   reads 0.40 mV at tt, 0.50 mV at ss_cold and 0.42 mV at ff_hot (CI run
+   of the sign-off configuration). The first run is kept in
    signoff/attempts/residue-1.txt.
 
 4.4 Start-up count capped under its limit.
