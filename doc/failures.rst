@@ -6,7 +6,8 @@ Design failures
 ===============
 
 Each failure met while the first transistor cut was built is kept here with
-its cause and its fix. Figures are from schematic runs at tt unless a corner
+its cause and its fix. Figures are from schematic runs at tt (the block's own
+bench or a scratch deck run while it was designed) unless a corner
 is named.
 
 1. Amplifiers and MDACs

@@ -79,3 +79,10 @@ def test_margin_leaves_out_the_settling_from_the_operating_point():
     margin = capture.smallest_margin(time, clock, raw, 1.8)
     assert margin == pytest.approx(PERIOD / 2 - 2e-9, abs=0.3e-9)
     assert capture.smallest_margin(time, clock, raw, 1.8, start=0) < 2e-9
+
+
+def test_margin_of_frozen_bits_fails():
+    time, clock, raw = pipeline_waves(INPUTS)
+    frozen = {bit: np.zeros_like(time) for bit in raw}
+    with pytest.raises(MeasurementError):
+        capture.smallest_margin(time, clock, frozen, 1.8)

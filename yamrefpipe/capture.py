@@ -117,4 +117,6 @@ def smallest_margin(time, clock, raw, vdd, start=None):
         changes = np.concatenate([crossings(time, wave, threshold, +1), crossings(time, wave, threshold, -1)])
         for change in changes[changes > start]:
             worst = min(worst, np.min(np.abs(edges - change)))
+    if not np.isfinite(worst):
+        raise MeasurementError("no raw bit changes after the first strobe, so there is no margin to measure")
     return worst

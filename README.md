@@ -77,7 +77,8 @@ judged on the schematic until mdac1 is drawn.
 
 The rows of the model (sndr, inl, convergence, model_agreement) and of the
 controller and its flow have no bench yet and stand in `signoff/pending`.
-The last seven rows are the project's own, added for the design-review
+The rows pd_pin, trim_span, settling, dither_span, capture_margin and
+wake_capture_margin are the project's own, added for the design-review
 findings DR2, DR5, DR7 and DR8 and for the dither.
 
 At mid-code the stage-1 DAC step is 256.4 LSB of the back end at tt, and
