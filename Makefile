@@ -4,10 +4,11 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/yamrefpipe.toml
+DRAWN   := signoff/mdac1.toml
 CORNER  ?= tt
 BENCH   ?= adc
 
-.PHONY: all build gmid trimdrive adc bench test pytest signoff pending clean
+.PHONY: all build gmid trimdrive layout adc bench crossings test pytest signoff pending clean
 
 all: build
 
@@ -15,7 +16,7 @@ all: build
 # Build from source
 # ----------------------------------------------------------------------------
 
-build: gmid trimdrive
+build: gmid trimdrive layout
 
 gmid: build/gmid/nfet_tt.csv
 
@@ -28,16 +29,24 @@ trimdrive:
 	$(PYTHON) tools/trimdrive.py > build/trimdrive.sp
 	cmp build/trimdrive.sp benches/trimdrive.sp
 
+layout:
+	$(PYTHON) layout/mdac1.py
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
 # Main job: sixteen DC levels through the whole converter at typical.
 adc:
-	signoff sim $(CONFIG) adc --corner tt
+	signoff sim $(CONFIG) adc --corner tt --out build/adc
+	@cat build/adc/spec/adc/tt/codes.txt
 
 bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)_$(CORNER)
+
+# Block benches at the crossing corners, outside CI.
+crossings:
+	tools/crossings.sh
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -48,8 +57,15 @@ test: build pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run side by side; either one failing fails the target.
+# Six and three cores keep the whole-converter runs (2.2 GB each) in memory.
 signoff:
-	signoff run $(CONFIG)
+	mkdir -p build
+	signoff run $(CONFIG) -j 6 > build/signoff_models.log 2>&1 & models=$$!; \
+	signoff run $(DRAWN) -j 3 > build/signoff_drawn.log 2>&1 & drawn=$$!; \
+	wait $$models; models_status=$$?; wait $$drawn; drawn_status=$$?; \
+	cat build/signoff_models.log build/signoff_drawn.log; \
+	test $$models_status -eq 0 && test $$drawn_status -eq 0
 
 pending:
 	@echo "Open items (signoff/pending):"

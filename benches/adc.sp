@@ -11,40 +11,46 @@ yamrefpipe adc: sixteen DC levels, trims at mid-code
 .param period=200n trim1=64 trim2=64
 
 * ----------------------------------------------------------------------------
-* Power-down and input, levels change in the middle of phi2
+* Power-down and input
 * ----------------------------------------------------------------------------
+
+* One level a clock from period 5, changed in the middle of phi2. Low and
+* high levels alternate, so every stage's input jumps between conversions
+* and a comparator that keeps its last decision shows as a code error.
 
 vpd  pdd  0 0
 vpdb pdbd 0 {vdd}
 vinp inpd 0 pwl(
-+ 0 {0.9+(-0.54963)/2}  960n {0.9+(-0.54963)/2}  961n {0.9+(-0.47630)/2}  1360n {0.9+(-0.47630)/2}
-+ 1361n {0.9+(-0.40296)/2}  1760n {0.9+(-0.40296)/2}  1761n {0.9+(-0.32963)/2}  2160n {0.9+(-0.32963)/2}
-+ 2161n {0.9+(-0.25630)/2}  2560n {0.9+(-0.25630)/2}  2561n {0.9+(-0.18296)/2}  2960n {0.9+(-0.18296)/2}
-+ 2961n {0.9+(-0.10963)/2}  3360n {0.9+(-0.10963)/2}  3361n {0.9+(-0.03630)/2}  3760n {0.9+(-0.03630)/2}
-+ 3761n {0.9+(0.03704)/2}  4160n {0.9+(0.03704)/2}  4161n {0.9+(0.11037)/2}  4560n {0.9+(0.11037)/2}
-+ 4561n {0.9+(0.18370)/2}  4960n {0.9+(0.18370)/2}  4961n {0.9+(0.25704)/2}  5360n {0.9+(0.25704)/2}
-+ 5361n {0.9+(0.33037)/2}  5760n {0.9+(0.33037)/2}  5761n {0.9+(0.40370)/2}  6160n {0.9+(0.40370)/2}
-+ 6161n {0.9+(0.47704)/2}  6560n {0.9+(0.47704)/2}  6561n {0.9+(0.55037)/2}
++ 0 {0.9+(-0.54963)/2}  1160n {0.9+(-0.54963)/2}  1161n {0.9+(+0.55037)/2}  1360n {0.9+(+0.55037)/2}
++ 1361n {0.9+(-0.47630)/2}  1560n {0.9+(-0.47630)/2}  1561n {0.9+(+0.47704)/2}  1760n {0.9+(+0.47704)/2}
++ 1761n {0.9+(-0.40296)/2}  1960n {0.9+(-0.40296)/2}  1961n {0.9+(+0.40370)/2}  2160n {0.9+(+0.40370)/2}
++ 2161n {0.9+(-0.32963)/2}  2360n {0.9+(-0.32963)/2}  2361n {0.9+(+0.33037)/2}  2560n {0.9+(+0.33037)/2}
++ 2561n {0.9+(-0.25630)/2}  2760n {0.9+(-0.25630)/2}  2761n {0.9+(+0.25704)/2}  2960n {0.9+(+0.25704)/2}
++ 2961n {0.9+(-0.18296)/2}  3160n {0.9+(-0.18296)/2}  3161n {0.9+(+0.18370)/2}  3360n {0.9+(+0.18370)/2}
++ 3361n {0.9+(-0.10963)/2}  3560n {0.9+(-0.10963)/2}  3561n {0.9+(+0.11037)/2}  3760n {0.9+(+0.11037)/2}
++ 3761n {0.9+(-0.03630)/2}  3960n {0.9+(-0.03630)/2}  3961n {0.9+(+0.03704)/2}
 + )
 vinn innd 0 pwl(
-+ 0 {0.9-(-0.54963)/2}  960n {0.9-(-0.54963)/2}  961n {0.9-(-0.47630)/2}  1360n {0.9-(-0.47630)/2}
-+ 1361n {0.9-(-0.40296)/2}  1760n {0.9-(-0.40296)/2}  1761n {0.9-(-0.32963)/2}  2160n {0.9-(-0.32963)/2}
-+ 2161n {0.9-(-0.25630)/2}  2560n {0.9-(-0.25630)/2}  2561n {0.9-(-0.18296)/2}  2960n {0.9-(-0.18296)/2}
-+ 2961n {0.9-(-0.10963)/2}  3360n {0.9-(-0.10963)/2}  3361n {0.9-(-0.03630)/2}  3760n {0.9-(-0.03630)/2}
-+ 3761n {0.9-(0.03704)/2}  4160n {0.9-(0.03704)/2}  4161n {0.9-(0.11037)/2}  4560n {0.9-(0.11037)/2}
-+ 4561n {0.9-(0.18370)/2}  4960n {0.9-(0.18370)/2}  4961n {0.9-(0.25704)/2}  5360n {0.9-(0.25704)/2}
-+ 5361n {0.9-(0.33037)/2}  5760n {0.9-(0.33037)/2}  5761n {0.9-(0.40370)/2}  6160n {0.9-(0.40370)/2}
-+ 6161n {0.9-(0.47704)/2}  6560n {0.9-(0.47704)/2}  6561n {0.9-(0.55037)/2}
++ 0 {0.9-(-0.54963)/2}  1160n {0.9-(-0.54963)/2}  1161n {0.9-(+0.55037)/2}  1360n {0.9-(+0.55037)/2}
++ 1361n {0.9-(-0.47630)/2}  1560n {0.9-(-0.47630)/2}  1561n {0.9-(+0.47704)/2}  1760n {0.9-(+0.47704)/2}
++ 1761n {0.9-(-0.40296)/2}  1960n {0.9-(-0.40296)/2}  1961n {0.9-(+0.40370)/2}  2160n {0.9-(+0.40370)/2}
++ 2161n {0.9-(-0.32963)/2}  2360n {0.9-(-0.32963)/2}  2361n {0.9-(+0.33037)/2}  2560n {0.9-(+0.33037)/2}
++ 2561n {0.9-(-0.25630)/2}  2760n {0.9-(-0.25630)/2}  2761n {0.9-(+0.25704)/2}  2960n {0.9-(+0.25704)/2}
++ 2961n {0.9-(-0.18296)/2}  3160n {0.9-(-0.18296)/2}  3161n {0.9-(+0.18370)/2}  3360n {0.9-(+0.18370)/2}
++ 3361n {0.9-(-0.10963)/2}  3560n {0.9-(-0.10963)/2}  3561n {0.9-(+0.11037)/2}  3760n {0.9-(+0.11037)/2}
++ 3761n {0.9-(-0.03630)/2}  3960n {0.9-(-0.03630)/2}  3961n {0.9-(+0.03704)/2}
 + )
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
-* KLU and a 2 ns step limit keep the whole converter near 20 CPU-minutes.
-.option klu
-.tran 0.25n 8.3u 0 2n
-.save v(clk) v(inp) v(inn) v(vdda) i(vvdda) i(vsource)
+* Gear integration, because at the default trapezoidal rule a StrongARM
+* can resolve the wrong way far from its threshold. With it no decision of
+* a converted level differs from a reference run at reltol 1e-4 (ff_hot).
+.option klu method=gear
+.tran 0.25n 5.2u 0 2n
+.save v(clk) v(inp) v(inn) v(vdda) v(refp_in) v(refn_in) i(vvdda) i(vsource)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8) v(raw9)
 + v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17) v(raw18)
 
@@ -54,13 +60,18 @@ set wr_vecnames
 run
 * analysis and expansion times stay in the log
 rusage all
-meas tran qvdda   integ i(vvdda)   from=1.01u to=7.01u
-meas tran qsource integ i(vsource) from=1.01u to=7.01u
-meas tran vddmean avg v(vdda) from=1.01u to=7.01u
+meas tran qvdda   integ i(vvdda)   from=1.01u to=5.01u
+meas tran qsource integ i(vsource) from=1.01u to=5.01u
+meas tran vddmean avg v(vdda) from=1.01u to=5.01u
+let vrefin = v(refp_in) - v(refn_in)
+meas tran vref avg vrefin from=1.01u to=5.01u
 echo "qvdda $&qvdda" > supply.txt
 echo "qsource $&qsource" >> supply.txt
-echo "window 6e-6" >> supply.txt
+echo "window 4e-6" >> supply.txt
+echo "first 5" >> supply.txt
+echo "levels 16" >> supply.txt
 echo "vdd $&vddmean" >> supply.txt
+echo "vref $&vref" >> supply.txt
 let vind = v(inp) - v(inn)
 linearize v(clk) vind v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
 + v(raw9) v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17) v(raw18)

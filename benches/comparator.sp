@@ -38,7 +38,7 @@ vstrobe strobesrc 0 pulse(0 {vdd} 50n 0.5n 0.5n 40n 100n)
 rstrobe strobesrc strobe 50
 
 vcm   cm 0 0.9
-vdiff diff 0 pwl(0 0.142 3200n 0.158 3200.5n -0.158 6400n -0.142
+vdiff diff 0 pwl(0 0.070 3200n 0.230 3200.5n -0.230 6400n -0.070
 + 6400.5n 0.155 6500n 0.155 6500.5n -0.155 6600n -0.155 6600.5n -0.3 6800n -0.3
 + 6800.5n 0.3 7100n 0.3 7100.5n -0.3 7300n -0.3 7300.5n 0)
 einp inpsrc cm diff 0 0.5
@@ -46,7 +46,7 @@ einn innsrc cm diff 0 -0.5
 rinp inpsrc inp 50
 rinn innsrc inn 50
 
-vflash flashdiff 0 pwl(0 0.292 3200n 0.308 3200.5n -0.308 6400n -0.292 6400.5n -0.008 9600n 0.008)
+vflash flashdiff 0 pwl(0 0.220 3200n 0.380 3200.5n -0.380 6400n -0.220 6400.5n -0.080 9600n 0.080)
 efinp finpsrc cm flashdiff 0 0.5
 efinn finnsrc cm flashdiff 0 -0.5
 rfinp finpsrc finp 50
@@ -85,8 +85,10 @@ cfraw0 fraw0 vssa 10f
 .control
 run
 
-* Thresholds: count the low decisions of each 32-strobe ramp. Decision k
-* belongs to the ramp value 0.5 mV x k above the start plus 0.25 mV.
+* Thresholds: count the low decisions of each 32-strobe ramp, 5 mV a
+* strobe over 160 mV about each nominal threshold, so a mismatch seed of up
+* to 80 mV is still measured. A count of 0 or 32 means the threshold lies
+* outside its ramp, and reads 999 mV.
 let zero1 = 0
 let zero0 = 0
 let fzero2 = 0
@@ -109,13 +111,15 @@ while k < 32
   let fzero1 = fzero1 + (fhigh1 lt half)
   let k = k + 1
 end
-let threshold_error_mv     = abs(142 + 0.5*zero1 - 150)
-let threshold_low_error_mv = abs(-158 + 0.5*zero0 + 150)
-let ferror2 = abs(292 + 0.5*fzero2 - 300)
-let ferror0 = abs(-308 + 0.5*fzero0 + 300)
-let ferror1 = abs(-8 + 0.5*fzero1)
+let threshold_error_mv     = abs(70 + 5*zero1 - 150)   + 999*((zero1 eq 0) + (zero1 eq 32))
+let threshold_low_error_mv = abs(-230 + 5*zero0 + 150) + 999*((zero0 eq 0) + (zero0 eq 32))
+let ferror2 = abs(220 + 5*fzero2 - 300)  + 999*((fzero2 eq 0) + (fzero2 eq 32))
+let ferror0 = abs(-380 + 5*fzero0 + 300) + 999*((fzero0 eq 0) + (fzero0 eq 32))
+let ferror1 = abs(-80 + 5*fzero1)        + 999*((fzero1 eq 0) + (fzero1 eq 32))
 let flash_error_mv = (ferror2 + ferror0 + abs(ferror2 - ferror0))/2
 let flash_error_mv = (flash_error_mv + ferror1 + abs(flash_error_mv - ferror1))/2
+let subadc_error_mv = (threshold_error_mv + threshold_low_error_mv + abs(threshold_error_mv - threshold_low_error_mv))/2
+let comparator_error_mv = (subadc_error_mv + flash_error_mv + abs(subadc_error_mv - flash_error_mv))/2
 
 * Decision delay at 5 mV overdrive, strobe 64
 meas tran tstrobe when v(strobe)=half rise=1 td=6440n
@@ -147,7 +151,7 @@ end
 meas tran i_active avg i(vvdda) from=0 to=9700n
 let current_ua = abs(i_active)/1u
 
-print threshold_error_mv threshold_low_error_mv delay_ns force_errors flash_error_mv current_ua
+print threshold_error_mv threshold_low_error_mv delay_ns force_errors flash_error_mv comparator_error_mv current_ua
 .endc
 
 .end

@@ -100,9 +100,9 @@ ic3n 0 f3n dc 0 ac 0
 * ----------------------------------------------------------------------------
 rs1p xs1.sump vcm 1e10
 rs1n xs1.sumn vcm 1e10
-bc1  c1 0 v = v(xs1.xota.vbref) + (v(o1p) + v(o1n))/2 - v(vcm)
-rc1  c1 xs1.xota.cmc 1e10
-cg1  xs1.xota.cmc 0 1e-18
+bc1  c1 0 v = v(xs1.xota_vbref) + (v(o1p) + v(o1n))/2 - v(vcm)
+rc1  c1 xs1.xota_cmc 1e10
+cg1  xs1.xota_cmc 0 1e-18
 
 rs2p xs2.sump vcm 1e10
 rs2n xs2.sumn vcm 1e10
@@ -129,7 +129,7 @@ alter vp2p acmag=1
 alter vp2n acmag=1
 alter vp3p acmag=1
 alter vp3n acmag=1
-ac dec 10 100k 1g
+ac dec 10 10 1g
 let tv1 = -(v(o1p) - v(o1n))/(v(f1p) - v(f1n))
 let tv2 = -(v(o2p) - v(o2n))/(v(f2p) - v(f2n))
 let tv3 = -(v(o3p) - v(o3n))/(v(f3p) - v(f3n))
@@ -148,7 +148,7 @@ alter ii2p acmag=1
 alter ii2n acmag=1
 alter ii3p acmag=1
 alter ii3n acmag=1
-ac dec 10 100k 1g
+ac dec 10 10 1g
 let ti1 = i(vp1p)/(1 - i(vp1p))
 let ti2 = i(vp2p)/(1 - i(vp2p))
 let ti3 = i(vp3p)/(1 - i(vp3p))
@@ -171,9 +171,18 @@ let pm1_deg = 180 + ph1
 let pm2_deg = 180 + ph2
 let pm3_deg = 180 + ph3
 let pmbe_deg = pm3_deg
+meas ac gain1_db find g1 at=100
+meas ac gain2_db find g2 at=100
+meas ac gainbe_db find g3 at=100
+let ugf1_mhz = ugf1/1e6
+let ugf2_mhz = ugf2/1e6
+let ugfbe_mhz = ugf3/1e6
 print pm1_deg
 print pm2_deg
 print pmbe_deg
+print ugf1_mhz
+print ugf2_mhz
+print ugfbe_mhz
 
 * common-mode current injection, CMFB closed
 alter ii1p acmag=0

@@ -1,4 +1,4 @@
-yamrefpipe residue: stage-1 residue, DAC step and trim span
+yamrefpipe residue: stage-1 residue straightness and settling
 * ============================================================================
 * residue.sp   stage 1 with its references and stage-2 load
 * ============================================================================
@@ -6,7 +6,7 @@ yamrefpipe residue: stage-1 residue, DAC step and trim span
 .include trimdrive.sp
 .include ibias_source.sp
 
-.param period=200n code1=64 calstart=32
+.param period=200n code1=64
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and clock
@@ -72,62 +72,41 @@ xref3 refp_in refn_in cm_in trimp3 trimn3 bref3 pd refp3 refn3 vcm3
 + tap3_1 tap3_2 tap3_3 tap3_4 tap3_5 tap3_6 tap3_7 vdda 0 refbuf
 
 * ----------------------------------------------------------------------------
-* Calibration controls, launched 5 ns after a rising clock edge
+* Calibration controls, idle
 * ----------------------------------------------------------------------------
 
-vcal  cald 0 pwl(0 0 {calstart*period+15n} 0 {calstart*period+16n} {vdd})
-rcal  cald cal1 1k
-rfen  cald force_en 1k
-vfval fvald 0 pwl(0 0
-+ {(calstart+1)*period+15n} 0      {(calstart+1)*period+16n} {vdd}
-+ {(calstart+2)*period+15n} {vdd} {(calstart+2)*period+16n} 0
-+ {(calstart+3)*period+15n} 0      {(calstart+3)*period+16n} {vdd}
-+ {(calstart+4)*period+15n} {vdd} {(calstart+4)*period+16n} 0)
-rfval fvald force_val 1k
-vdith dithd 0 pwl(0 0 {(calstart+5)*period+15n} 0 {(calstart+5)*period+16n} {vdd})
-rdith0 dithd dither0 1k
-rdith1 dithd dither1 1k
-rdith2 dithd dither2 1k
 vlow  low 0 0
+rcal  low cal1 1k
+rfen  low force_en 1k
+rfval low force_val 1k
+rdith0 low dither0 1k
+rdith1 low dither1 1k
+rdith2 low dither2 1k
 rcal2 low cal2 1k
 
 * ----------------------------------------------------------------------------
-* Input, one level a clock, changed in the middle of phi2
+* Input, five levels a comparator segment, one a clock from period 2
 * ----------------------------------------------------------------------------
 
 vinp inpd 0 pwl(
-+ 0 {0.9+(-0.60000)/2}  560n {0.9+(-0.60000)/2}  561n {0.9+(-0.55862)/2}  760n {0.9+(-0.55862)/2}
-+ 761n {0.9+(-0.51724)/2}  960n {0.9+(-0.51724)/2}  961n {0.9+(-0.47586)/2}  1160n {0.9+(-0.47586)/2}
-+ 1161n {0.9+(-0.43448)/2}  1360n {0.9+(-0.43448)/2}  1361n {0.9+(-0.39310)/2}  1560n {0.9+(-0.39310)/2}
-+ 1561n {0.9+(-0.35172)/2}  1760n {0.9+(-0.35172)/2}  1761n {0.9+(-0.31034)/2}  1960n {0.9+(-0.31034)/2}
-+ 1961n {0.9+(-0.26897)/2}  2160n {0.9+(-0.26897)/2}  2161n {0.9+(-0.22759)/2}  2360n {0.9+(-0.22759)/2}
-+ 2361n {0.9+(-0.18621)/2}  2560n {0.9+(-0.18621)/2}  2561n {0.9+(-0.14483)/2}  2760n {0.9+(-0.14483)/2}
-+ 2761n {0.9+(-0.10345)/2}  2960n {0.9+(-0.10345)/2}  2961n {0.9+(-0.06207)/2}  3160n {0.9+(-0.06207)/2}
-+ 3161n {0.9+(-0.02069)/2}  3360n {0.9+(-0.02069)/2}  3361n {0.9+(0.02069)/2}  3560n {0.9+(0.02069)/2}
-+ 3561n {0.9+(0.06207)/2}  3760n {0.9+(0.06207)/2}  3761n {0.9+(0.10345)/2}  3960n {0.9+(0.10345)/2}
-+ 3961n {0.9+(0.14483)/2}  4160n {0.9+(0.14483)/2}  4161n {0.9+(0.18621)/2}  4360n {0.9+(0.18621)/2}
-+ 4361n {0.9+(0.22759)/2}  4560n {0.9+(0.22759)/2}  4561n {0.9+(0.26897)/2}  4760n {0.9+(0.26897)/2}
-+ 4761n {0.9+(0.31034)/2}  4960n {0.9+(0.31034)/2}  4961n {0.9+(0.35172)/2}  5160n {0.9+(0.35172)/2}
-+ 5161n {0.9+(0.39310)/2}  5360n {0.9+(0.39310)/2}  5361n {0.9+(0.43448)/2}  5560n {0.9+(0.43448)/2}
-+ 5561n {0.9+(0.47586)/2}  5760n {0.9+(0.47586)/2}  5761n {0.9+(0.51724)/2}  5960n {0.9+(0.51724)/2}
-+ 5961n {0.9+(0.55862)/2}  6160n {0.9+(0.55862)/2}  6161n {0.9+(0.60000)/2}
++ 0 {0.9+(-0.60000)/2}  560n {0.9+(-0.60000)/2}  561n {0.9+(-0.49500)/2}  760n {0.9+(-0.49500)/2}
++ 761n {0.9+(-0.39000)/2}  960n {0.9+(-0.39000)/2}  961n {0.9+(-0.28500)/2}  1160n {0.9+(-0.28500)/2}
++ 1161n {0.9+(-0.18000)/2}  1360n {0.9+(-0.18000)/2}  1361n {0.9+(-0.12000)/2}  1560n {0.9+(-0.12000)/2}
++ 1561n {0.9+(-0.06000)/2}  1760n {0.9+(-0.06000)/2}  1761n {0.9+(+0.00000)/2}  1960n {0.9+(+0.00000)/2}
++ 1961n {0.9+(+0.06000)/2}  2160n {0.9+(+0.06000)/2}  2161n {0.9+(+0.12000)/2}  2360n {0.9+(+0.12000)/2}
++ 2361n {0.9+(+0.18000)/2}  2560n {0.9+(+0.18000)/2}  2561n {0.9+(+0.28500)/2}  2760n {0.9+(+0.28500)/2}
++ 2761n {0.9+(+0.39000)/2}  2960n {0.9+(+0.39000)/2}  2961n {0.9+(+0.49500)/2}  3160n {0.9+(+0.49500)/2}
++ 3161n {0.9+(+0.60000)/2}
 + )
 vinn innd 0 pwl(
-+ 0 {0.9-(-0.60000)/2}  560n {0.9-(-0.60000)/2}  561n {0.9-(-0.55862)/2}  760n {0.9-(-0.55862)/2}
-+ 761n {0.9-(-0.51724)/2}  960n {0.9-(-0.51724)/2}  961n {0.9-(-0.47586)/2}  1160n {0.9-(-0.47586)/2}
-+ 1161n {0.9-(-0.43448)/2}  1360n {0.9-(-0.43448)/2}  1361n {0.9-(-0.39310)/2}  1560n {0.9-(-0.39310)/2}
-+ 1561n {0.9-(-0.35172)/2}  1760n {0.9-(-0.35172)/2}  1761n {0.9-(-0.31034)/2}  1960n {0.9-(-0.31034)/2}
-+ 1961n {0.9-(-0.26897)/2}  2160n {0.9-(-0.26897)/2}  2161n {0.9-(-0.22759)/2}  2360n {0.9-(-0.22759)/2}
-+ 2361n {0.9-(-0.18621)/2}  2560n {0.9-(-0.18621)/2}  2561n {0.9-(-0.14483)/2}  2760n {0.9-(-0.14483)/2}
-+ 2761n {0.9-(-0.10345)/2}  2960n {0.9-(-0.10345)/2}  2961n {0.9-(-0.06207)/2}  3160n {0.9-(-0.06207)/2}
-+ 3161n {0.9-(-0.02069)/2}  3360n {0.9-(-0.02069)/2}  3361n {0.9-(0.02069)/2}  3560n {0.9-(0.02069)/2}
-+ 3561n {0.9-(0.06207)/2}  3760n {0.9-(0.06207)/2}  3761n {0.9-(0.10345)/2}  3960n {0.9-(0.10345)/2}
-+ 3961n {0.9-(0.14483)/2}  4160n {0.9-(0.14483)/2}  4161n {0.9-(0.18621)/2}  4360n {0.9-(0.18621)/2}
-+ 4361n {0.9-(0.22759)/2}  4560n {0.9-(0.22759)/2}  4561n {0.9-(0.26897)/2}  4760n {0.9-(0.26897)/2}
-+ 4761n {0.9-(0.31034)/2}  4960n {0.9-(0.31034)/2}  4961n {0.9-(0.35172)/2}  5160n {0.9-(0.35172)/2}
-+ 5161n {0.9-(0.39310)/2}  5360n {0.9-(0.39310)/2}  5361n {0.9-(0.43448)/2}  5560n {0.9-(0.43448)/2}
-+ 5561n {0.9-(0.47586)/2}  5760n {0.9-(0.47586)/2}  5761n {0.9-(0.51724)/2}  5960n {0.9-(0.51724)/2}
-+ 5961n {0.9-(0.55862)/2}  6160n {0.9-(0.55862)/2}  6161n {0.9-(0.60000)/2}
++ 0 {0.9-(-0.60000)/2}  560n {0.9-(-0.60000)/2}  561n {0.9-(-0.49500)/2}  760n {0.9-(-0.49500)/2}
++ 761n {0.9-(-0.39000)/2}  960n {0.9-(-0.39000)/2}  961n {0.9-(-0.28500)/2}  1160n {0.9-(-0.28500)/2}
++ 1161n {0.9-(-0.18000)/2}  1360n {0.9-(-0.18000)/2}  1361n {0.9-(-0.12000)/2}  1560n {0.9-(-0.12000)/2}
++ 1561n {0.9-(-0.06000)/2}  1760n {0.9-(-0.06000)/2}  1761n {0.9-(+0.00000)/2}  1960n {0.9-(+0.00000)/2}
++ 1961n {0.9-(+0.06000)/2}  2160n {0.9-(+0.06000)/2}  2161n {0.9-(+0.12000)/2}  2360n {0.9-(+0.12000)/2}
++ 2361n {0.9-(+0.18000)/2}  2560n {0.9-(+0.18000)/2}  2561n {0.9-(+0.28500)/2}  2760n {0.9-(+0.28500)/2}
++ 2761n {0.9-(+0.39000)/2}  2960n {0.9-(+0.39000)/2}  2961n {0.9-(+0.49500)/2}  3160n {0.9-(+0.49500)/2}
++ 3161n {0.9-(+0.60000)/2}
 + )
 rinp inpd inp 50
 rinn innd inn 50
@@ -156,52 +135,32 @@ cload2p o2p 0 300f
 cload2n o2n 0 300f
 
 * ----------------------------------------------------------------------------
-* Run: sweep and calibration at code 64, then calibration at codes 0 and 127
+* Run
 * ----------------------------------------------------------------------------
 
 * The summing nodes hold charge to 0.1 mV, so Newton's tolerance must be a
 * tenth of the default; at 1e-3 the residue scatters by 1.4 mV from point to
 * point. KLU and a 1 ns step limit keep the run short.
 .options klu reltol=1e-4
-.tran 0.1n 7.65u 0 1n
+.tran 0.1n 3.42u 0 1n
 .save v(clk) v(inp) v(inn) v(o1p) v(o1n) v(dp) v(dn) v(refp3) v(refn3) v(vdda)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-* analysis and expansion times stay in the log
 rusage all
 let vrefbev = v(refp3) - v(refn3)
-meas tran vrefbe  avg vrefbev       from=1u to=7u
-meas tran vddmean avg v(vdda)        from=1u to=7u
+meas tran vrefbe  avg vrefbev from=0.5u to=3.4u
+meas tran vddmean avg v(vdda) from=0.5u to=3.4u
 echo "vdd $&vddmean"   > residue.txt
 echo "vref_be $&vrefbe" >> residue.txt
-echo "inputs 30"       >> residue.txt
+echo "inputs 15"       >> residue.txt
 echo "first 3"         >> residue.txt
-echo "cal_sweep 32"    >> residue.txt
-echo "cal_short 2"     >> residue.txt
 let residue = v(o1p) - v(o1n)
 let vind = v(inp) - v(inn)
 linearize v(clk) vind residue v(dp) v(dn)
 wrdata sweep.txt v(clk) vind residue v(dp) v(dn)
-
-alterparam code1=0
-alterparam calstart=2
-reset
-tran 0.1n 1.3u 0 1n
-let residue = v(o1p) - v(o1n)
-let vind = v(inp) - v(inn)
-linearize v(clk) vind residue v(dp) v(dn)
-wrdata cal0.txt v(clk) vind residue v(dp) v(dn)
-
-alterparam code1=127
-reset
-tran 0.1n 1.3u 0 1n
-let residue = v(o1p) - v(o1n)
-let vind = v(inp) - v(inn)
-linearize v(clk) vind residue v(dp) v(dn)
-wrdata cal127.txt v(clk) vind residue v(dp) v(dn)
 .endc
 
 .end

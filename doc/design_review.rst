@@ -30,7 +30,7 @@ built yet name that part, and the part stands in ``signoff/pending``.
      - Three-valued vote per pair, window sum decides the step. Dither
        capacitors of at least one back-end LSB at the inputs of stages 1
        and 2, driven by ``dither[2:0]`` and active only with ``cal`` high.
-     - Row ``dither_span`` (residue bench). The vote and the sweep of the
+     - Rows ``dither_span`` and ``dither_span2`` (dacstep bench). The vote and the sweep of the
        sub-LSB position come with the controller and the model (pending).
    * - DR2
      - Even-stage bits change near the rising edge, so a single-edge
@@ -81,13 +81,15 @@ built yet name that part, and the part stands in ``signoff/pending``.
      - 0.01% settling in 92 ns is missed at ss_cold with tau = 11 ns.
      - moderate
      - Stage-1 gm at least 0.35 mS a side. The model takes a settling term.
-     - Row ``settling`` (residue bench) at every corner.
+     - Row ``settling`` (residue bench of ``signoff/mdac1.toml``, extracted) at
+       every corner.
    * - DR8
      - The trim span follows res_high_po, so a span of 2.4% at tt falls
        under 2% at low R.
      - moderate
      - Span designed to 2.7% at tt.
-     - Row ``trim_span`` (residue bench) at every corner.
+     - Rows ``trim_span`` and ``trim_span2`` (trimspan bench) at every corner
+       and at the crossings.
    * - DR9
      - At 343 K kT/C alone is 132 uV, and a folding excess factor of 2.3
        breaks the 200 uV budget. Reference noise had no line.
@@ -136,10 +138,10 @@ was simulated by the reviewers. Each is kept below with what was done.
      - If a higher trim code raised the reference and a positive vote sum
        raised the code, the loop would run to a rail.
      - Fixed for the circuits. A higher code raises refp - refn, and the
-       residue bench fails its measurement unless the DAC step rises with
+       trimspan bench fails its measurement unless the DAC step rises with
        the code. A positive vote sum must lower the code, and the model
        must use the signed step measured from the circuit.
-     - Row ``trim_span`` (residue bench). The vote direction is pending
+     - Row ``trim_span`` (trimspan bench). The vote direction is pending
        with the controller and the model.
    * - R2.3
      - pd asserted during calibration leaves pairs to run after release,
@@ -150,7 +152,117 @@ was simulated by the reviewers. Each is kept below with what was done.
    * - R2.4
      - The extracted phase-margin row is judged only on the schematic,
        because ``ota1_pm`` stands in the models configuration.
-     - Not built yet. The loop bench must also run in the mdac1
-       configuration, with a 60-degree row on the extracted netlist, and
-       the model's gain must come from the extracted residue transient.
-     - Pending with the mdac1 layout.
+     - Built for the loop. The loop bench runs in ``signoff/mdac1.toml``
+       on the extracted mdac1 with a 60-degree row. The model's gain is
+       pending with the model.
+     - Row ``ota1_pm_drawn``.
+
+3. Findings of the review of the first cut
+------------------------------------------
+
+The first cut was read as netlists, benches, measurements and sign-off
+configuration after its clean-clone CI run, and the loop bench was rerun
+from 10 Hz. A later reading of the verification plan against the measured
+run times added R3.7 to R3.11. Each finding is kept below with its fix and
+the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - No bench printed a loop's low-frequency gain. The back end is not
+       calibrated, and its DAC-step budget of 0.25% needs 52 dB, which
+       left 1 to 2 dB of margin.
+     - moderate
+     - The loop bench sweeps from 10 Hz and prints each loop's gain at
+       100 Hz and its crossover.
+     - Row ``loop_gain_be`` (at least 52 dB) at every corner, loop bench
+       in both configurations and at the crossings.
+   * - R3.2
+     - The function rows judge codes after a best-fit line, so an offset
+       or gain error of the whole converter was never printed.
+     - minor
+     - The adc bench prints ``offset_lsb`` and ``gain_error_pct`` against
+       the ideal transfer from its own reference inputs.
+     - adc bench figures, no row.
+   * - R3.3
+     - Stage 2's DAC step and trim span were not measured.
+     - moderate
+     - The dacstep and trimspan benches convert the cal inputs of stages
+       1 and 2 together.
+     - Rows ``trim_span2`` and ``dither_span2`` at every corner,
+       ``dac_step2_mismatch`` at 8 seeds.
+   * - R3.4
+     - The clean-clone CI took 39 to 45 minutes for the schematic rows
+       alone, with the residue bench at 25 to 32 minutes a corner.
+     - serious
+     - One clock a DC level, five residue levels a comparator segment,
+       the trim codes in their own bench driven by altered sources in one
+       load, tight reltol only in the residue, dacstep and trimspan
+       benches, both configurations run side by side.
+     - The README's time table.
+   * - R3.5
+     - With the residue row moved to the drawn block, the residue bench
+       would run in both configurations.
+     - moderate
+     - The residue bench runs only in ``signoff/mdac1.toml``.
+     - ``signoff/mdac1.toml`` in CI.
+   * - R3.6
+     - No block had been simulated with mismatch.
+     - serious
+     - Project rows at 8 seeds at tt: comparator thresholds within 70 mV,
+       each reference domain within 0.7%, untrimmed DAC steps within 1.5%.
+     - Rows ``comparator_mismatch``, ``reference_mismatch``,
+       ``dac_step1_mismatch``, ``dac_step2_mismatch``.
+   * - R3.7
+     - Once mdac1 is drawn, a fault patched into ota1 changes nothing that
+       is simulated.
+     - serious
+     - The CMFB fault is planted in the scaled ota, and the startup bench
+       starts two stage-2 MDACs from the rails and from power-down. The
+       layout fault is a via left out of the sump route.
+     - ``[[fault]]`` entries of both configurations.
+   * - R3.8
+     - A DAC-step bench that reloads the netlist for each trim code costs
+       about 10 minutes a run.
+     - serious
+     - dacstep runs code 64 only, with the seeds; trimspan runs codes 64,
+       0 and 127 in one load by altering the driver sources.
+     - dacstep and trimspan benches, the README's time table.
+   * - R3.9
+     - A model run that repeats the block transients would cost over 8
+       minutes a run.
+     - serious
+     - The model bench (not built yet) takes its mismatch from operating
+       points and DC transfers.
+     - Pending with the model.
+   * - R3.10
+     - Cutting the residue bench before the drawn block's configuration
+       existed would leave the residue row ungated.
+     - moderate
+     - ``signoff/mdac1.toml`` was written first, then the benches, then
+       the cuts.
+     - Both configurations in CI.
+   * - R3.11
+     - A schematic run earns only a note in kind models, so ``ota1_pm``
+       could pass on the schematic if the layout key were missing.
+     - moderate
+     - Row ``ota1_pm_drawn`` in ``signoff/mdac1.toml``, where kind analog
+       requires the layout.
+     - Loop bench in ``signoff/mdac1.toml``.
+   * - R3.12
+     - A StrongARM can resolve the wrong way far from its threshold at
+       the default integration settings, and held DC levels rarely provoke
+       it.
+     - serious
+     - The adc bench alternates low and high levels, one a clock. Gear
+       integration was chosen as the cheapest setting under which no
+       decision of a converted level differs from a run at reltol 1e-4
+       (ff_hot, failure 4.6).
+     - adc and wake benches at every corner.

@@ -57,6 +57,19 @@ is named.
    the transient at the start of every amplification phase. It now samples
    the CM at the end of each amplification phase.
 
+1.10 Stage-2 output common mode held 19.5 mV high.
+   From either rail the scaled OTA settled at a CM error of 19.5 mV, and
+   cm_clocks read 99 (schematic, tt, startup). The release case read under
+   1 mV only while the hold still clamped the outputs, and 32 mV in the
+   clock after it let go. The replica took its current ratio from the vbp
+   diode, which a single 2.4 um XMB1 set 8.7% above three 0.8 um tail units,
+   so vbref sat 18.7 mV below the sink gate the branch needed (scratch DC
+   deck of the OTA, tt). The replica is now a third of an output branch in
+   whole fingers of XM3 and XM0, which holds at any vbp current, and XMR4
+   is lengthened to match. The stage-2 count reads 5 clocks at tt, ss_cold
+   and ff_hot, with the error settling at 3.2, -1.5 and 4.2 mV (schematic
+   of mdac2, startup).
+
 2. Comparators, clocks and bias
 -------------------------------
 
@@ -158,6 +171,21 @@ is named.
    small diode branch now sets the steer line about 0.35 V above the switch
    threshold.
 
+3.11 Reference domain error of 1.4% to 4.3% with mismatch.
+   The servos held the replicas, so the offset between each replica
+   follower and its main follower, 6.3 mV for refp and 4.5 mV for refn at
+   one sigma, reached refp - refn unseen, and the servo mirrors of 2 to
+   14 um2 added 2 to 3 mV each. The 1.4% to 4.3% are from refbuf at tt
+   (build/helper_refbuf/a1_tt), the terms from a one-sigma shift of each
+   device at nominal (build/helper_refbuf/scratch/sens_orig).
+   The refp and refn servos now sense the main outputs, their pairs and
+   mirrors are 32 to 288 um2, and larger servo capacitors with clamps on
+   the follower gates keep the loops at 66 degrees or more. The worst of
+   the 8 seeds is 0.44% at tt (build/helper_refbuf/a4_tt), 0.70% at
+   ss_cold and 0.55% at ff_hot. The servos now hold the mean of the
+   loaded outputs, so the reference error under the DAC load rose from
+   0.003% to 0.12% at tt.
+
 4. Testbenches
 --------------
 
@@ -188,3 +216,57 @@ is named.
 4.4 Start-up count capped under its limit.
    The start-up bench reported 8 clocks when a level was never reached,
    which would pass a limit of 10. It now reports 99 in that case.
+
+4.5 Residue bench over its CPU target.
+   Thirty input levels and two more loads for the trim codes took 25 to 32
+   minutes a corner (CI run of 2026-12-20). The bench now converts five
+   levels a comparator segment, 15 in all, and the trim codes moved to the
+   trimspan bench. At tt on the schematic the row reads 0.24 mV against
+   0.40 mV before, because a line through five points leaves smaller
+   distances than one through ten; settling reads 0.0010% against 0.0011%
+   (signoff sim, residue, tt, schematic, 14699 timepoints).
+
+4.6 Whole-converter decisions that depend on the integrator.
+   A reference run of the reordered adc bench at reltol 1e-4 (ff_hot,
+   schematic, 19592 timepoints, 22.5 CPU-minutes) was compared decision by
+   decision with three cheaper settings, counting the raw decisions of the
+   sixteen converted levels (samples 5 on) with ``yamrefpipe.compare``.
+   The default settings (6966 timepoints, 10.9 CPU-minutes) differed in 71
+   decisions, although no code moved by more than one LSB. Gear
+   integration (11565 timepoints, 14.7 CPU-minutes) and reltol 3e-4 (12543
+   timepoints, 15.0 CPU-minutes) differed in none. The adc and wake
+   benches use gear integration. All four runs gave error_lsb between 0.71
+   and 0.75. The start-up conversions of the first level (samples 0 to 4)
+   differed under every setting and are not read by the bench.
+
+4.7 Comparator ramps too narrow for mismatch.
+   The threshold ramps spanned 16 mV about each nominal threshold, so a
+   seed with a larger offset would have read the ramp's end. They now span
+   160 mV in 5 mV steps, and a threshold outside its ramp reads 999 mV.
+   The nominal figures are now quantised to 5 mV (2.0 mV before, 0 to
+   5 mV now at tt). The decision delay at 5 mV overdrive and the forced
+   sequence's first two strobes are only meaningful without mismatch,
+   because a seed's offset can exceed that overdrive.
+
+4.8 Trim codes lost after the first transient.
+   The trimspan bench read the supply from a vector of the first plot,
+   which was no longer current after the second transient, so 254 alter
+   commands failed and no span was measured. The level is now kept in a
+   control variable.
+
+4.9 dacstep and trimspan over their CPU targets.
+   The first calibration sequence read each stage's second forced pair and
+   took 8.6 clocks (7425 timepoints, dacstep) and 6.5 clocks a code
+   (5774 timepoints, trimspan). Stage 2 now takes its pair from the
+   conversion sampled in the period that cal rises, both stages read their
+   first pair, and the runs are 6.6 and 5.1 clocks (5712 and 4512
+   timepoints). A truncation tolerance of 20 then cut dacstep to 4142
+   timepoints, with its figures within 0.001% of the default's (tt,
+   schematic).
+
+4.10 Seeded runs out of memory.
+   A seeded ``signoff sim`` starts every seed at once. Two seeded dacstep
+   runs side by side (18 ngspice processes of 1.5 GB) exceeded the 24 GB of
+   the machine, and the kernel killed one run. CI runs the two
+   configurations with six and three cores, which keeps at most nine
+   simulations in memory.

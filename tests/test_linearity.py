@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from yamrefpipe.linearity import best_fit_error
+from yamrefpipe.linearity import best_fit_error, ideal_errors
 from yamrefpipe.waves import MeasurementError
 
 LEVELS = np.linspace(-0.55, 0.55, 16)
@@ -51,3 +51,15 @@ def test_garbled_codes_fail(codes):
 def test_too_few_levels_fail():
     with pytest.raises(MeasurementError):
         best_fit_error([0.1, 0.1, 0.2], [600, 600, 700])
+
+
+def test_ideal_errors_known_offset_and_gain():
+    codes = 511.5 + 3 + 0.99 * LEVELS * 1024 / 1.2
+    offset, gain_error = ideal_errors(LEVELS, codes, 0.6)
+    assert offset == pytest.approx(3.0)
+    assert gain_error == pytest.approx(-1.0)
+
+
+def test_ideal_errors_bad_reference_fails():
+    with pytest.raises(MeasurementError):
+        ideal_errors(LEVELS, CODES, 0.0)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from conftest import pipeline_waves
+from conftest import ideal_code, pipeline_waves
 
 from yamrefpipe import post
 from yamrefpipe.waves import MeasurementError, read_scalars, read_table
@@ -15,9 +15,10 @@ from yamrefpipe.waves import MeasurementError, read_scalars, read_table
 CASES = Path(__file__).parent / "cases"
 
 
-def write_adc(folder, levels):
-    inputs = np.repeat(levels, 2)
-    time, clock, raw = pipeline_waves(inputs)
+def write_adc(folder, levels, first=5, gain=1.0, offset=0.0):
+    """An adc run: the first level through the start-up periods, then one level a period."""
+    inputs = np.concatenate([np.full(first, levels[0]), levels])
+    time, clock, raw = pipeline_waves(inputs * gain + offset)
     vind = np.zeros_like(time)
     for n, level in enumerate(inputs):
         vind[time >= 10e-9 + n * 200e-9 - 50e-9] = level
@@ -27,21 +28,48 @@ def write_adc(folder, levels):
     with open(folder / "adc.txt", "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, rows, fmt="%.6e")
-    (folder / "supply.txt").write_text("qvdda -6e-9\nqsource -1e-10\nwindow 6e-6\nvdd 1.8\n")
+    (folder / "supply.txt").write_text(
+        f"qvdda -4e-9\nqsource -6.6667e-11\nwindow 4e-6\nfirst {first}\nlevels 16\nvdd 1.8\nvref 0.6\n")
+
+
+def figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+LEVELS = np.linspace(-0.55, 0.55, 16)[[0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]] + 0.37e-3
 
 
 def test_adc_figures(tmp_path, capsys):
-    levels = np.linspace(-0.55, 0.55, 16) + 0.37e-3
-    write_adc(tmp_path, levels)
+    write_adc(tmp_path, LEVELS)
     assert post.main(["adc", "--dir", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    printed = figures(capsys)
     assert float(printed["error_lsb"]) <= 0.5
+    assert abs(float(printed["offset_lsb"])) <= 0.5
+    assert abs(float(printed["gain_error_pct"])) <= 0.1
     assert float(printed["power_mw"]) == pytest.approx(1.8 + 0.03)
     assert float(printed["margin_ns"]) == pytest.approx(98, abs=0.5)
+    table = (tmp_path / "codes.txt").read_text().splitlines()
+    assert len(table) == 16 and table[0].split()[-1] == str(ideal_code(LEVELS[0]))
+
+
+def test_adc_gain_and_offset_against_ideal(tmp_path, capsys):
+    # 2% more gain and 10 LSB of offset at the input of an ideal pipeline
+    write_adc(tmp_path, LEVELS, gain=1.02, offset=10 * 1.2 / 1024)
+    assert post.main(["adc", "--dir", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    assert float(printed["gain_error_pct"]) == pytest.approx(2.0, abs=0.1)
+    assert float(printed["offset_lsb"]) == pytest.approx(10.0, abs=0.5)
 
 
 def test_adc_level_count_checked(tmp_path):
-    write_adc(tmp_path, np.linspace(-0.5, 0.5, 15))
+    write_adc(tmp_path, LEVELS[:15])
+    assert post.main(["adc", "--dir", str(tmp_path)]) == 1
+
+
+def test_adc_repeated_level_fails(tmp_path):
+    levels = LEVELS.copy()
+    levels[9] = levels[8]
+    write_adc(tmp_path, levels)
     assert post.main(["adc", "--dir", str(tmp_path)]) == 1
 
 
@@ -100,28 +128,104 @@ def write_residue_run(path, inputs, step, dither_step, calstart, periods, bow=0.
         np.savetxt(handle, rows, fmt="%.9e")
 
 
+RESIDUE_LEVELS = [-0.6, -0.495, -0.39, -0.285, -0.18, -0.12, -0.06, 0.0, 0.06, 0.12, 0.18, 0.285, 0.39, 0.495, 0.6]
+
+
 def test_residue_figures(tmp_path, capsys):
-    inputs = [0.0, 0.0] + list(np.linspace(-0.6, 0.6, 30))
-    write_residue_run(tmp_path / "sweep.txt", inputs, 0.6, 0.0117, 32, 40)
-    write_residue_run(tmp_path / "cal0.txt", [0.0, 0.0], 0.6 * 0.973, 0.0, 2, 9)
-    write_residue_run(tmp_path / "cal127.txt", [0.0, 0.0], 0.6 * 1.027, 0.0, 2, 9)
-    (tmp_path / "residue.txt").write_text("vdd 1.8\nvref_be 0.6\ninputs 30\nfirst 3\ncal_sweep 32\ncal_short 2\n")
+    inputs = [RESIDUE_LEVELS[0]] * 2 + RESIDUE_LEVELS
+    write_residue_run(tmp_path / "sweep.txt", inputs, 0.6, 0.0, 99, 19)
+    (tmp_path / "residue.txt").write_text("vdd 1.8\nvref_be 0.6\ninputs 15\nfirst 3\n")
     assert post.main(["residue", "--dir", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    printed = figures(capsys)
     assert float(printed["error_mv"]) < 1e-3
-    assert float(printed["dac_step64_lsb"]) == pytest.approx(256, abs=0.01)
-    assert float(printed["trim_span_pct"]) == pytest.approx(2.7, abs=0.01)
-    # 11.7 mV of residue is 5 residue LSB, half of it 2.5
-    assert float(printed["dither_lsb"]) == pytest.approx(2.5, abs=0.01)
+    assert float(printed["settle_error_pct"]) < 1e-6
 
 
 def test_residue_with_a_bent_segment(tmp_path, capsys):
-    inputs = [0.0, 0.0] + list(np.linspace(-0.6, 0.6, 30))
-    # 2 mV on the two inputs nearest zero, against a line through eight points
-    write_residue_run(tmp_path / "sweep.txt", inputs, 0.6, 0.0, 32, 40, bow=0.002)
-    write_residue_run(tmp_path / "cal0.txt", [0.0, 0.0], 0.6 * 0.973, 0.0, 2, 9)
-    write_residue_run(tmp_path / "cal127.txt", [0.0, 0.0], 0.6 * 1.027, 0.0, 2, 9)
-    (tmp_path / "residue.txt").write_text("vdd 1.8\nvref_be 0.6\ninputs 30\nfirst 3\ncal_sweep 32\ncal_short 2\n")
+    inputs = [RESIDUE_LEVELS[0]] * 2 + RESIDUE_LEVELS
+    # 2 mV on the input at zero, against a line through five points
+    write_residue_run(tmp_path / "sweep.txt", inputs, 0.6, 0.0, 99, 19, bow=0.002)
+    (tmp_path / "residue.txt").write_text("vdd 1.8\nvref_be 0.6\ninputs 15\nfirst 3\n")
     assert post.main(["residue", "--dir", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert 1.2 < float(printed["error_mv"]) < 2.0
+    assert 1.2 < float(figures(capsys)["error_mv"]) < 2.0
+
+
+def test_residue_short_sweep_fails(tmp_path):
+    inputs = [RESIDUE_LEVELS[0]] * 2 + RESIDUE_LEVELS
+    write_residue_run(tmp_path / "sweep.txt", inputs, 0.6, 0.0, 99, 12)
+    (tmp_path / "residue.txt").write_text("vdd 1.8\nvref_be 0.6\ninputs 15\nfirst 3\n")
+    assert post.main(["residue", "--dir", str(tmp_path)]) == 1
+
+
+def write_cal_run(path, step1, step2, dither1=0.0, dither2=0.0, calstart=2, periods=7, vdd=1.8,
+                  wrong=None):
+    """Stages 1 and 2 in cal as the calstages fixture runs them.
+
+    Stage 1 is forced to +1 in period calstart + 1, stage 2 in period
+    calstart, both to 0 otherwise; the dither moves from period calstart + 3.
+    Stage 1 shows the conversion sampled in period p while the clock is low
+    in period p, stage 2 while it is high in period p + 1. wrong = (stage,
+    period) gives that conversion the other decision.
+    """
+    start = 10e-9
+    time = np.arange(0, start + periods * 200e-9, 0.5e-9)
+    phase = np.mod(time - start, 200e-9)
+    clock = np.where((time >= start) & (phase < 100e-9), vdd, 0.0)
+    period = np.floor((time - start) / 200e-9).astype(int)
+    columns = {name: np.zeros_like(time) for name in ["residue1", "residue2", "d1p", "d1n", "d2p", "d2n"]}
+    for stage, step, dither, plus in ((1, step1, dither1, 1), (2, step2, dither2, 0)):
+        for p in range(periods):
+            forced = p - calstart == plus
+            if wrong == (stage, p):
+                forced = not forced
+            shown = (period == p) & (phase >= 100e-9) if stage == 1 else (period == p + 1) & (phase < 100e-9)
+            columns[f"residue{stage}"][shown] = 0.3 - (step if forced else 0.0) + (dither if p >= calstart + 3 else 0.0)
+            columns[f"d{stage}p"][shown] = vdd * forced
+    rows = np.column_stack([time, clock] + [columns[name] for name in columns])
+    with open(path, "w") as handle:
+        handle.write("time v(clk) residue1 residue2 v(d1p) v(d1n) v(d2p) v(d2n)\n")
+        np.savetxt(handle, rows, fmt="%.9e")
+
+
+def test_dacstep_figures(tmp_path, capsys):
+    # stage 1 1% long, stage 2 2% short; 11.7 mV of dither is 5 stage-1 output LSB
+    write_cal_run(tmp_path / "code64.txt", 0.6 * 1.01, 0.6 * 0.98, dither1=0.0117, dither2=0.0234)
+    (tmp_path / "cal.txt").write_text("vdd 1.8\nvref_be 0.6\ncalstart 2\n")
+    assert post.main(["dacstep", "--dir", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    assert float(printed["step1_lsb"]) == pytest.approx(258.56, abs=0.01)
+    assert float(printed["step2_lsb"]) == pytest.approx(125.44, abs=0.01)
+    assert float(printed["step_error1_pct"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(printed["step_error2_pct"]) == pytest.approx(2.0, abs=1e-3)
+    assert float(printed["dither_lsb"]) == pytest.approx(2.496, abs=0.01)
+    assert float(printed["dither2_lsb"]) == pytest.approx(2.496, abs=0.01)
+
+
+def test_dacstep_wrong_decision_fails(tmp_path):
+    write_cal_run(tmp_path / "code64.txt", 0.6, 0.6, wrong=(2, 2))
+    (tmp_path / "cal.txt").write_text("vdd 1.8\nvref_be 0.6\ncalstart 2\n")
+    assert post.main(["dacstep", "--dir", str(tmp_path)]) == 1
+
+
+def test_dacstep_reversed_step_fails(tmp_path):
+    write_cal_run(tmp_path / "code64.txt", -0.6, 0.6)
+    (tmp_path / "cal.txt").write_text("vdd 1.8\nvref_be 0.6\ncalstart 2\n")
+    assert post.main(["dacstep", "--dir", str(tmp_path)]) == 1
+
+
+def test_trimspan_figures(tmp_path, capsys):
+    for code, (scale1, scale2) in {0: (0.973, 0.975), 64: (1.0, 1.0), 127: (1.03, 1.021)}.items():
+        write_cal_run(tmp_path / f"code{code}.txt", 0.6 * scale1, 0.6 * scale2, periods=6)
+    (tmp_path / "cal.txt").write_text("vdd 1.8\nvref_be 0.6\ncalstart 2\n")
+    assert post.main(["trimspan", "--dir", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    assert float(printed["trim_span_pct"]) == pytest.approx(2.7, abs=1e-3)
+    assert float(printed["trim_span2_pct"]) == pytest.approx(2.1, abs=1e-3)
+    assert float(printed["step1_code127_lsb"]) == pytest.approx(263.68, abs=0.01)
+
+
+def test_trimspan_missing_code_fails(tmp_path):
+    for code in (0, 64):
+        write_cal_run(tmp_path / f"code{code}.txt", 0.6, 0.6, periods=6)
+    (tmp_path / "cal.txt").write_text("vdd 1.8\nvref_be 0.6\ncalstart 2\n")
+    assert post.main(["trimspan", "--dir", str(tmp_path)]) == 1

@@ -3,7 +3,7 @@
 # ============================================================================
 """Usage: python3 -m yamrefpipe.post BENCH [--dir DIR]
 
-Reads what the deck of BENCH (adc, wake, residue, powerdown) wrote in DIR
+Reads what the deck of BENCH (adc, wake, residue, dacstep, trimspan, powerdown) wrote in DIR
 (default $SIGNOFF_DIR) and prints its figures as 'name = value'. Exits
 non-zero when a figure cannot be made.
 """
@@ -19,7 +19,6 @@ from . import capture, linearity, power, residue, wake
 from .waves import MeasurementError, column, read_scalars, read_table
 
 LEVEL_STEP = 1e-3
-RESIDUE_LSB = 2 * 0.6 / 512
 SETTLE_BEFORE = 10e-9
 SAMPLE_BEFORE = 1e-9
 
@@ -28,36 +27,30 @@ def raw_waves(table):
     return {bit: column(table, f"v(raw{bit})") for bit in range(capture.RAW_BITS)}
 
 
-def held_levels(inputs, codes):
-    """The last code of each run of samples that share one input level, with its level."""
-    levels, chosen = [], []
-    start = 0
-    for index in range(1, len(inputs) + 1):
-        if index == len(inputs) or abs(inputs[index] - inputs[start]) > LEVEL_STEP:
-            if index - start >= 2:
-                levels.append(inputs[index - 1])
-                chosen.append(codes[index - 1])
-            start = index
-    return np.array(levels), np.array(chosen)
-
-
-def adc(folder, expected_levels):
+def adc(folder):
     table = read_table(folder / "adc.txt")
     scalars = read_scalars(folder / "supply.txt")
     time, clock = column(table, "time"), column(table, "v(clk)")
     vdd = scalars["vdd"]
     codes, samples, _ = capture.capture(time, clock, raw_waves(table), vdd)
-    inputs = np.interp(samples, time, column(table, "vind"))
-    levels, chosen = held_levels(inputs, codes)
-    if len(levels) != expected_levels:
-        raise MeasurementError(f"found {len(levels)} held input levels, not {expected_levels}")
+    first, count = int(scalars["first"]), int(scalars["levels"])
+    if len(codes) < first + count:
+        raise MeasurementError(f"{len(codes)} codes, but the levels need {first + count}")
+    chosen = slice(first, first + count)
+    levels = np.interp(samples[chosen], time, column(table, "vind"))
+    chosen_codes = codes[chosen]
+    if len(np.unique(np.round(levels / LEVEL_STEP))) != count:
+        raise MeasurementError(f"the {count} sampled levels are not all distinct")
     margin = capture.smallest_margin(time, clock, raw_waves(table), vdd)
     supply = power.supply_power_mw(scalars["qvdda"], scalars["window"], vdd)
     source = power.supply_power_mw(scalars["qsource"], scalars["window"], vdd)
-    for level, code in zip(levels, chosen):
-        print(f"* level {level * 1e3:9.3f} mV  code {code:5d}")
+    offset, gain_error = linearity.ideal_errors(levels, chosen_codes, scalars["vref"])
+    rows = [f"{level * 1e3:9.3f} mV  code {code:5d}" for level, code in zip(levels, chosen_codes)]
+    (folder / "codes.txt").write_text("\n".join(rows) + "\n")
     return {
-        "error_lsb": linearity.best_fit_error(levels, chosen),
+        "error_lsb": linearity.best_fit_error(levels, chosen_codes),
+        "offset_lsb": offset,
+        "gain_error_pct": gain_error,
         "power_mw": supply + source,
         "margin_ns": margin * 1e9,
     }
@@ -110,28 +103,84 @@ def residue_bench(folder):
         raise MeasurementError(f"the sweep holds {len(settled[chosen])} conversions, not {count}")
     error = residue.worst_segment_error(inputs[chosen], settled[chosen], decisions[chosen])
     settling = np.max(np.abs(early[chosen] - settled[chosen]))
-
-    # each calibration run converts Vref/4 with the decision forced to 0, +1, 0, +1, then
-    # forced to 0 with the dither word at 0 and at 7; the second pair is read,
-    # each residue at the rising edge after its period
-    steps = {}
-    for code in (0, 64, 127):
-        cal = table if code == 64 else read_table(folder / f"cal{code}.txt")
-        start = int(scalars["cal_sweep"] if code == 64 else scalars["cal_short"])
-        _, out, _, _ = sample_residues(cal, vdd, SAMPLE_BEFORE)
-        steps[code] = residue.dac_step(out[start + 3], out[start + 4])
-        if code == 64:
-            dither = abs(out[start + 6] - out[start + 5]) / 2 / RESIDUE_LSB
-    reference = scalars["vref_be"]
     return {
         "error_mv": error * 1e3,
-        "settle_error_pct": 100 * settling / reference,
-        "dac_step0_lsb": steps[0] / reference * 256,
-        "dac_step64_lsb": steps[64] / reference * 256,
-        "dac_step127_lsb": steps[127] / reference * 256,
-        "trim_span_pct": residue.trim_span_percent(steps[0], steps[64], steps[127]),
-        "dither_lsb": dither,
+        "settle_error_pct": 100 * settling / scalars["vref_be"],
     }
+
+
+def calibration_residues(table, vdd, stage):
+    """Residue and decision of a calibrated stage at the end of each of its amplification phases.
+
+    Stage 1 amplifies while the clock is low and stage 2 while it is high,
+    so the conversion sampled in period p is read just before rising edge
+    p + 1 (stage 1) or falling edge p + 1 (stage 2), edge 0 being the first
+    of its kind in the run.
+    """
+    time, clock = column(table, "time"), column(table, "v(clk)")
+    edges = capture.crossings(time, clock, vdd / 2, +1 if stage == 1 else -1)
+    at = edges - SAMPLE_BEFORE
+    out = np.interp(at, time, column(table, f"residue{stage}"))
+    decision = (np.interp(at, time, column(table, f"v(d{stage}p)")) > vdd / 2).astype(int) \
+        - (np.interp(at, time, column(table, f"v(d{stage}n)")) > vdd / 2).astype(int)
+    return out, decision
+
+
+# Periods after calstart of each stage's forced +1 and 0 conversions, and of
+# its forced-0 conversions with the dither word at 0 and at 7
+PLUS = {1: 1, 2: 0}
+ZERO = {1: 2, 2: 1}
+DITHER_REST = {1: 2, 2: 1}
+DITHER_MOVED = {1: 3, 2: 3}
+
+
+def forced_pair(table, vdd, stage, start):
+    """Residues of the forced 0 and +1 conversions of one stage, with all residues and decisions."""
+    out, decision = calibration_residues(table, vdd, stage)
+    zero, plus = start + ZERO[stage] + 1, start + PLUS[stage] + 1
+    if len(out) <= max(zero, plus):
+        raise MeasurementError(f"the run ends before the forced pair of stage {stage}")
+    if decision[zero] != 0 or decision[plus] != 1:
+        raise MeasurementError(f"stage {stage} decided {decision[zero]:+d} and {decision[plus]:+d}, "
+                               "not the forced 0 and +1")
+    return out[zero], out[plus], out, decision
+
+
+def dacstep(folder):
+    scalars = read_scalars(folder / "cal.txt")
+    vdd, reference, start = scalars["vdd"], scalars["vref_be"], int(scalars["calstart"])
+    table = read_table(folder / "code64.txt")
+    figures = {}
+    for stage in (1, 2):
+        zero, plus, out, decision = forced_pair(table, vdd, stage, start)
+        step = residue.dac_step(zero, plus)
+        rest, moved = start + DITHER_REST[stage] + 1, start + DITHER_MOVED[stage] + 1
+        if len(out) <= moved or decision[rest] != 0 or decision[moved] != 0:
+            raise MeasurementError(f"stage {stage} has no forced-0 dither pair")
+        output_lsb = 2 * reference / (512 if stage == 1 else 256)
+        suffix = "" if stage == 1 else "2"
+        figures[f"step{stage}_lsb"] = step / reference * (256 if stage == 1 else 128)
+        figures[f"step_error{stage}_pct"] = abs(100 * (step / reference - 1))
+        figures[f"dither{suffix}_lsb"] = abs(out[moved] - out[rest]) / 2 / output_lsb
+    return figures
+
+
+def trimspan(folder):
+    scalars = read_scalars(folder / "cal.txt")
+    vdd, reference, start = scalars["vdd"], scalars["vref_be"], int(scalars["calstart"])
+    steps = {1: {}, 2: {}}
+    for code in (0, 64, 127):
+        table = read_table(folder / f"code{code}.txt")
+        for stage in (1, 2):
+            zero, plus, _, _ = forced_pair(table, vdd, stage, start)
+            steps[stage][code] = residue.dac_step(zero, plus)
+    figures = {}
+    for stage, weight in ((1, 256), (2, 128)):
+        for code in (0, 64, 127):
+            figures[f"step{stage}_code{code}_lsb"] = steps[stage][code] / reference * weight
+    figures["trim_span_pct"] = residue.trim_span_percent(steps[1][0], steps[1][64], steps[1][127])
+    figures["trim_span2_pct"] = residue.trim_span_percent(steps[2][0], steps[2][64], steps[2][127])
+    return figures
 
 
 def powerdown(folder):
@@ -144,20 +193,23 @@ def powerdown(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a converter testbench")
-    parser.add_argument("bench", choices=["adc", "wake", "residue", "powerdown"])
+    parser.add_argument("bench", choices=["adc", "wake", "residue", "dacstep", "trimspan", "powerdown"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--levels", type=int, default=16)
     options = parser.parse_args(argv)
     if not options.dir:
         parser.error("give --dir or set SIGNOFF_DIR")
     folder = Path(options.dir)
     try:
         if options.bench == "adc":
-            figures = adc(folder, options.levels)
+            figures = adc(folder)
         elif options.bench == "wake":
             figures = wake_bench(folder)
         elif options.bench == "residue":
             figures = residue_bench(folder)
+        elif options.bench == "dacstep":
+            figures = dacstep(folder)
+        elif options.bench == "trimspan":
+            figures = trimspan(folder)
         else:
             figures = powerdown(folder)
     except (MeasurementError, KeyError) as error:
