@@ -39,14 +39,16 @@ XMB6 vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd
 * ----------------------------------------------------------------------------
 * CMFB reference replica
 * ----------------------------------------------------------------------------
-* One output branch at half current with its folded current removed sets
-* vbref, the sink gate that puts the output CM at vcm.
-XMR1 rf vbp vdda vdda sky130_fd_pr__pfet_01v8 w={3*scale} l=1 ad={0.87*scale} as={0.87*scale} pd={2*(3*scale+0.29)} ps={2*(3*scale+0.29)}             ; one finger of XM3, 15 uA
-XMR2 vbref vbpc rf vdda sky130_fd_pr__pfet_01v8 w={6.5*scale} l=0.5 ad={1.885*scale} as={1.885*scale} pd={2*(6.5*scale+0.29)} ps={2*(6.5*scale+0.29)} ; XM5 density, 7.5 uA
-XMR3 vbref vbnc rs vssa sky130_fd_pr__nfet_01v8 w={1.7*scale} l=0.5 ad={0.493*scale} as={0.493*scale} pd={2*(1.7*scale+0.29)} ps={2*(1.7*scale+0.29)} ; near XM7 density, 0.42 minimum at scale 0.25
-XMR4 rs vbref vssa vssa sky130_fd_pr__nfet_01v8 w={1.7*scale} l=4 ad={0.493*scale} as={0.493*scale} pd={2*(1.7*scale+0.29)} ps={2*(1.7*scale+0.29)}   ; one finger of XM9, cascoded diode
-XMR6 rf vcm rt vssa sky130_fd_pr__nfet_01v8_lvt w={3*scale} l=0.5 ad={0.87*scale} as={0.87*scale} pd={2*(3*scale+0.29)} ps={2*(3*scale+0.29)}         ; XM1 density at vcm, so its drain current tracks the pair
-XMR5 rt bias vssa vssa sky130_fd_pr__nfet_01v8 w={2.4*scale} l=2 ad={0.696*scale} as={0.696*scale} pd={2*(2.4*scale+0.29)} ps={2*(2.4*scale+0.29)}    ; 3 units, 7.5 uA, a quarter of the tail at the tail's drain voltage
+* A third of an output branch, built of whole fingers of XM3 and XM0 at every
+* scale, sets vbref, the sink gate that puts the output CM at vcm. XMR4 is
+* 6.05 um long rather than 6 to take up about 2 mV of the upward CM shift
+* that the CMFB switch charge adds in operation.
+XMR1 rf vbp vdda vdda sky130_fd_pr__pfet_01v8 w={3*scale} l=1 ad={0.87*scale} as={0.87*scale} pd={2*(3*scale+0.29)} ps={2*(3*scale+0.29)}                                                               ; one finger of XM3, a third of the folding source
+XMR2 vbref vbpc rf vdda sky130_fd_pr__pfet_01v8 w={13*scale/3} l=0.5 ad={3.77*scale/3} as={3.77*scale/3} pd={2*(13*scale/3+0.29)} ps={2*(13*scale/3+0.29)}                                              ; XM5 density
+XMR3 vbref vbnc rs vssa sky130_fd_pr__nfet_01v8 w={max(scale,0.42)} l={max(0.5,0.21/scale)} ad={0.29*max(scale,0.42)} as={0.29*max(scale,0.42)} pd={2*max(scale,0.42)+0.58} ps={2*max(scale,0.42)+0.58} ; XM7 density, lengthened where the width is at its 0.42 minimum
+XMR4 rs vbref vssa vssa sky130_fd_pr__nfet_01v8 w={1.7*scale} l=6.05 ad={0.493*scale} as={0.493*scale} pd={2*(1.7*scale+0.29)} ps={2*(1.7*scale+0.29)}                                                  ; XM9 finger at about 1.5 times the length for two thirds of its current, cascoded diode
+XMR6 rf vcm rt vssa sky130_fd_pr__nfet_01v8_lvt w={4*scale} l=0.5 ad={1.16*scale} as={1.16*scale} pd={2*(4*scale+0.29)} ps={2*(4*scale+0.29)}                                                           ; XM1 density at vcm, so its drain current tracks the pair
+XMR5 rt bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m={4*scale}                                                                                                  ; 4 tail units, a sixth of the tail at the tail's drain voltage
 
 * ----------------------------------------------------------------------------
 * Switched-capacitor CMFB
