@@ -171,20 +171,22 @@ is named.
    small diode branch now sets the steer line about 0.35 V above the switch
    threshold.
 
-3.11 Reference domain error of 1.4% to 4.3% with mismatch.
-   The servos held the replicas, so the offset between each replica
+3.11 Reference domain error of 1.4% to 4.3% with mismatch (open).
+   The servos hold the replicas, so the offset between each replica
    follower and its main follower, 6.3 mV for refp and 4.5 mV for refn at
-   one sigma, reached refp - refn unseen, and the servo mirrors of 2 to
-   14 um2 added 2 to 3 mV each. The 1.4% to 4.3% are from refbuf at tt
-   (build/helper_refbuf/a1_tt), the terms from a one-sigma shift of each
-   device at nominal (build/helper_refbuf/scratch/sens_orig).
-   The refp and refn servos now sense the main outputs, their pairs and
-   mirrors are 32 to 288 um2, and larger servo capacitors with clamps on
-   the follower gates keep the loops at 66 degrees or more. The worst of
-   the 8 seeds is 0.44% at tt (build/helper_refbuf/a4_tt), 0.70% at
-   ss_cold and 0.55% at ff_hot. The servos now hold the mean of the
-   loaded outputs, so the reference error under the DAC load rose from
-   0.003% to 0.12% at tt.
+   one sigma, reaches refp - refn unseen, and the servo mirrors of 2 to
+   14 um2 add 2 to 3 mV each (refbuf bench, tt, 8 seeds, schematic; the
+   terms from a one-sigma shift of each device at nominal). A version whose
+   refp and refn servos sensed the main outputs, with pairs and mirrors of
+   32 to 288 um2, met the row with 0.44% at the worst seed. Its servos held
+   the mean of the loaded outputs, so the reference error under the DAC
+   load rose from 0.003% to 0.12% at tt, a signal-dependent error that the
+   trim cannot remove, and the stage-1 settling error reached 0.0091%
+   against 0.0010% (residue bench, tt, schematic). That version was not
+   kept, and the row stays open. The four attempts are recorded in
+   ``signoff/attempts/reference_mismatch-1.txt`` to ``-4.txt``. A servo
+   that samples the main output at the end of amplification, or replicas
+   matched to the main followers, is the next step.
 
 4. Testbenches
 --------------
