@@ -39,9 +39,4 @@ XMCTL ctlc on vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMG1 gate vdda gatec vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode, keeps Vds below 1.8 V
 XMG0 gatec off vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; gate to ground in under 1 ns
 
-* ----------------------------------------------------------------------------
-* Wire
-* ----------------------------------------------------------------------------
-cw_gate gate vssa 3f ; wire
-
 .ends bootsw

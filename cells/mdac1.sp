@@ -146,12 +146,4 @@ XNRST outp phs outn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 XPRST outp phsb outn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; output reset
 XOTA         sumn sump outp outn vcm bias phs phsb pha phab pd vdda vssa ota1
 
-* ----------------------------------------------------------------------------
-* Wire
-* ----------------------------------------------------------------------------
-cw_sump sump vssa 5f ; wire
-cw_sumn sumn vssa 5f ; wire
-cw_fbp  fbp  vssa 5f ; wire
-cw_fbn  fbn  vssa 5f ; wire
-
 .ends mdac1

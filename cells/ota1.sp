@@ -7,8 +7,8 @@
 * ----------------------------------------------------------------------------
 * Input pair and tail
 * ----------------------------------------------------------------------------
-XM1 fn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58    ; lvt for tail headroom at 0.9 V CM, gm/ID 16, 30 uA, gm 0.48 mS
-XM2 fp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58    ; matched to XM1
+XM1 fn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4     ; lvt for tail headroom at 0.9 V CM, gm/ID 16, 30 uA, gm 0.48 mS, 4 fingers as drawn
+XM2 fp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4     ; matched to XM1
 XM0 tail bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=24 ; 24 units, 60 uA, gm/ID 8
 
 * ----------------------------------------------------------------------------
@@ -18,10 +18,10 @@ XM0 tail bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2
 * narrow-width effects make the current far from proportional to w.
 XM3 fp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3      ; 3 fingers of the vbp diode, 45 uA, gm/ID 5 for low folding noise
 XM4 fn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3      ; matched to XM3
-XM5 outp vbpc fp vdda sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58    ; gm/ID 12, 15 uA, folding pole near 1 GHz
-XM6 outn vbpc fn vdda sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58    ; matched to XM5
-XM7 outp vbnc sp vssa sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58       ; gm/ID 12, 15 uA, output cascode
-XM8 outn vbnc sn vssa sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58       ; matched to XM7
+XM5 outp vbpc fp vdda sky130_fd_pr__pfet_01v8 w=3.25 l=0.5 ad=0.943 as=0.943 pd=7.08 ps=7.08 m=4 ; gm/ID 12, 15 uA, folding pole near 1 GHz, 4 fingers as drawn
+XM6 outn vbpc fn vdda sky130_fd_pr__pfet_01v8 w=3.25 l=0.5 ad=0.943 as=0.943 pd=7.08 ps=7.08 m=4 ; matched to XM5
+XM7 outp vbnc sp vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 ; gm/ID 12, 15 uA, output cascode, 2 fingers of XMR3
+XM8 outn vbnc sn vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 ; matched to XM7
 XM9 sp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98 m=2  ; long sink, 2 fingers, 15 uA, gm/ID 5, CMFB input
 XM10 sn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98 m=2 ; matched to XM9
 
@@ -40,12 +40,14 @@ XMB6 vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd
 * CMFB reference replica
 * ----------------------------------------------------------------------------
 * One output branch at half current with its folded current removed sets
-* vbref, the sink gate that puts the output CM at vcm.
+* vbref, the sink gate that puts the output CM at vcm. Each replica device
+* is whole fingers of the device it copies, drawn at the same width, so
+* narrow-width effects scale both alike.
 XMR1 rf vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58           ; one finger of XM3, 15 uA
-XMR2 vbref vbpc rf vdda sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; XM5 density, 7.5 uA
-XMR3 vbref vbnc rs vssa sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98   ; near XM7 density, 0.42 minimum at scale 0.25
+XMR2 vbref vbpc rf vdda sky130_fd_pr__pfet_01v8 w=3.25 l=0.5 ad=0.943 as=0.943 pd=7.08 ps=7.08 m=2 ; 2 fingers of XM5, 7.5 uA
+XMR3 vbref vbnc rs vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58     ; one finger of XM7, 7.5 uA
 XMR4 rs vbref vssa vssa sky130_fd_pr__nfet_01v8 w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98     ; one finger of XM9, cascoded diode
-XMR6 rf vcm rt vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58       ; XM1 density at vcm, so its drain current tracks the pair
+XMR6 rf vcm rt vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58       ; one finger of XM1 at vcm, so its drain current tracks the pair
 XMR5 rt bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=3  ; 3 units, 7.5 uA, a quarter of the tail at the tail's drain voltage
 
 * ----------------------------------------------------------------------------
@@ -95,13 +97,5 @@ XMP2 vbref pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XMP3 vbnc pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42       ; NMOS cascodes off
 XMP4 vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42       ; PMOS sources off
 XMP5 vbpc pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42      ; PMOS cascodes off
-
-* ----------------------------------------------------------------------------
-* Wire
-* ----------------------------------------------------------------------------
-cw_outp outp vssa 10f ; wire
-cw_outn outn vssa 10f ; wire
-cw_fp   fp   vssa 5f  ; wire
-cw_fn   fn   vssa 5f  ; wire
 
 .ends ota1

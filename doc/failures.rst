@@ -70,6 +70,35 @@ is named.
    and ff_hot, with the error settling at 3.2, -1.5 and 4.2 mV (schematic
    of mdac2, startup).
 
+1.11 Stage-1 loop gain 15 dB low on the drawn mdac1.
+   The extraction held 4.66 fF from outp to sump and 0.85 fF from outn to
+   sump, and gain1_db read 47.3 dB against 62.4 dB (extracted and
+   schematic, tt, loop). The coupling closed a second loop around ota1 that
+   bypassed the break at fb. Most of it came from the inn track, which ran
+   beside the outp track across half of ota1's channel, and the rest from
+   the sump row beside the output rows above ota1. The inputs now share the
+   channel row next to the pair, on met3 over a grounded met2 strip, below a
+   grounded shield row, and the shield row above ota1 runs on over the sump
+   row. The couplings read 0.051 fF (outp-sump), 0.079 fF (outn-sump),
+   0.021 fF (outp-sumn) and none from fbp or fbn, and gain1_db reads 62.0,
+   60.0 and 61.7 dB with pm1_deg 88.8, 92.4 and 88.0 at tt, ss_cold and
+   ff_hot (extracted, loop).
+
+1.12 Stage-1 output common mode held 58 mV high on the drawn mdac1.
+   From either rail the CM error settled at 58 mV and cm_clocks1 read 99
+   (extracted, tt, startup). The cmc track ran beside the phi2b track, and
+   the cmc columns of the CMFB switch strips beside the phase and hold
+   drops, 4.5 fF from phab and 0.9 fF from hold in all, so every phase edge
+   stepped the output CM through the storage capacitors. cmc now has a
+   channel row of its own between grounded shield rows and sits away from
+   the drops in its strips; no phase or hold line couples more than 0.3 fF
+   to it. The replica cascode XMR3 was 1.7 um against a 3 um XM7; both are
+   now built of 1.5 um fingers, and ota1.sp lists the input pair, XM5, XM6
+   and the replica as drawn, in equal fingers. cm_clocks1 reads 4 at tt and
+   ff_hot, the error settling at -1.7 and 0.3 mV (extracted, startup).
+   ss_cold still reads 99: the error settles at -5.2 mV, and the release
+   case at -10.5 mV in the clock after the hold lets go.
+
 2. Comparators, clocks and bias
 -------------------------------
 
