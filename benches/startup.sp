@@ -106,7 +106,7 @@ xle2 oen vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * ----------------------------------------------------------------------------
 .control
 save xboot.gate bin obp obn ocp ocn odp odn oep oen vcm
-tran 4n 3u
+tran 4n 4.6u
 
 * first sampling phase whose boost is within 2% of its settled level (the
 * mean of the last three phases)
@@ -136,12 +136,12 @@ let eb = v(obp) + v(obn) - 2*v(vcm)
 let ec = v(ocp) + v(ocn) - 2*v(vcm)
 let ed = v(odp) + v(odn) - 2*v(vcm)
 let ee = v(oep) + v(oen) - 2*v(vcm)
-let ebv = vector(15)
-let ecv = vector(15)
-let edv = vector(15)
-let eev = vector(15)
+let ebv = vector(23)
+let ecv = vector(23)
+let edv = vector(23)
+let eev = vector(23)
 let k = 0
-while k < 15
+while k < 23
   meas tran bk find eb at=$&k*200e-9+196e-9
   meas tran ck find ec at=$&k*200e-9+196e-9
   meas tran dk find ed at=$&k*200e-9+96e-9
@@ -153,7 +153,9 @@ while k < 15
   let k = k + 1
 end
 
-* clocks until the error enters and stays within 10 mV
+* clocks until the error enters and stays within 10 mV; the release case
+* is watched for 14 clocks, longer than the row allows, because the OTA
+* hold lets go about five clocks after the bias returns
 let rail_high = 99
 let rail_low = 99
 let release = 99
@@ -176,7 +178,7 @@ while k ge 0
   let rail_low = k + 1
   let k = k - 1
 end
-let k = 14
+let k = 22
 while k ge 9
   if ebv[k] gt 0.01
     break
@@ -200,7 +202,7 @@ while k ge 0
   let rail_low2 = k + 1
   let k = k - 1
 end
-let k = 14
+let k = 22
 while k ge 9
   if edv[k] gt 0.01
     break
