@@ -61,6 +61,7 @@ let residue1 = v(o1p) - v(o1n)
 let residue2 = v(o2p) - v(o2n)
 linearize v(clk) residue1 residue2 v(d1p) v(d1n) v(d2p) v(d2n)
 wrdata code127.txt v(clk) residue1 residue2 v(d1p) v(d1n) v(d2p) v(d2n)
+rusage all
 .endc
 
 .end
