@@ -102,10 +102,13 @@ vi_vcm_servo     xdut.sense_c xdut.rep_c dc 0 ac {(run==1)*(probe==9)}
 ii_vcm_servo     0 xdut.sense_c dc 0 ac {(run==2)*(probe==9)}
 
 .control
-save v(refp) v(refn)
+save v(refp) v(refn) v(refp_in) v(refn_in)
 tran 0.25n 3u
 let vdiff = v(refp) - v(refn)
+let vinput = v(refp_in) - v(refn_in)
 meas tran quiet find vdiff at=0.99u
+meas tran target find vinput at=0.99u
+let domain_error_pct = abs(quiet - target)/target*100
 meas tran loaded find vdiff at=2.996u
 let ref_error_pct = abs(loaded - quiet)/0.6*100
 
@@ -328,7 +331,8 @@ echo loop vcm_servo margin $pm_vcm_servo
 compose margins values $pm_refp_fvf $pm_refn_fvf $pm_vcm_fvf $pm_refp_replica $pm_refn_replica $pm_vcm_replica $pm_refp_servo $pm_refn_servo $pm_vcm_servo
 let pm_deg = vecmin(margins)
 let ref_error_pct = tran1.ref_error_pct
-print pm_deg ref_error_pct
+let domain_error_pct = tran1.domain_error_pct
+print pm_deg ref_error_pct domain_error_pct
 .endc
 
 .end

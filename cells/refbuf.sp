@@ -130,8 +130,8 @@ XSp2    sb_p     refp_in  tail_p   vssa   sky130_fd_pr__nfet_01v8     w=2    l=2
 XSp3    src_p    bias     vssa     vssa   sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58 ; 3 uA a side, VDS 0.1 V enough
 XSp3b   tail_p   bias     vssa     vssa   sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58 ; 3 uA
 XRSp    src_p    tail_p   vssa   sky130_fd_pr__res_high_po w=1 l=44.1 ; 14.7 k, offset R It/2 sets the trim step
-XTp0    trimp    trimp    vdda     vdda   sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=5 ; trim current diode, up to 12.7 uA
-XTp1    src_p    trimp    vdda     vdda   sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  ; one fifth of the trim current into the sense side
+XTp0    trimp    trimp    vdda     vdda   sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=7 ; trim current diode, up to 12.7 uA
+XTp1    src_p    trimp    vdda     vdda   sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=2 ; two sevenths of the trim current into the sense side, 2.4% span at ss 0 C low R
 XSp4    sa_p     sa_p     vdda     vdda   sky130_fd_pr__pfet_01v8     w=7    l=2    ad=2.03  as=2.03  pd=14.58 ps=14.58 ; load diode, gm/ID 11, 3 uA
 XSp5    sb_p     sb_p     vdda     vdda   sky130_fd_pr__pfet_01v8     w=7    l=2    ad=2.03  as=2.03  pd=14.58 ps=14.58 ; load diode
 XSp6    ma_p     sa_p     vdda     vdda   sky130_fd_pr__pfet_01v8     w=7    l=2    ad=2.03  as=2.03  pd=14.58 ps=14.58 ; 1:1 mirror
@@ -162,8 +162,8 @@ XSn2    sb_n     sense_n  src_n    vdda   sky130_fd_pr__pfet_01v8_lvt w=4    l=2
 XSn3    tail_n   pbias    vdda     vdda   sky130_fd_pr__pfet_01v8     w=12   l=1    ad=3.48  as=3.48  pd=24.58 ps=24.58 ; 3 uA a side, 0.6 x PMOS diode
 XSn3b   src_n    pbias    vdda     vdda   sky130_fd_pr__pfet_01v8     w=12   l=1    ad=3.48  as=3.48  pd=24.58 ps=24.58 ; 3 uA
 XRSn    tail_n   src_n    vssa   sky130_fd_pr__res_high_po w=1 l=44.1 ; 14.7 k, offset R It/2 sets the trim step
-XTn0    trimn    trimn    vdda     vdda   sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=5 ; trim current diode, up to 12.7 uA
-XTn1    src_n    trimn    vdda     vdda   sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  ; one fifth of the trim current into the sense side
+XTn0    trimn    trimn    vdda     vdda   sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=7 ; trim current diode, up to 12.7 uA
+XTn1    src_n    trimn    vdda     vdda   sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=2 ; two sevenths of the trim current into the sense side, 2.4% span at ss 0 C low R
 XSn4    sa_n     ncas     la_n     vssa   sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  ; load cascode
 XSn5    la_n     sa_n     vssa     vssa   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; load diode, 3 uA
 XSn6    sb_n     sb_n     vssa     vssa   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; load diode

@@ -217,6 +217,14 @@ is named.
    that samples the main output at the end of amplification, or replicas
    matched to the main followers, is the next step.
 
+3.12 Trim span of 1.68% at ss, 1.7 V, 0 C with low R and C.
+   The span follows the res_high_po corner, and at that crossing both
+   stages read 1.68% against the 2.0% row (trimspan, schematic of refbuf,
+   crossing run). The sense side of each servo now takes two sevenths of
+   the trim current instead of a fifth. The spans read 3.80% at tt and
+   2.34% at that crossing (trimspan, tt and ss_cold_lowrc), and a step now
+   moves the reference by about 0.06%.
+
 4. Testbenches
 --------------
 
