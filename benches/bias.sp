@@ -38,7 +38,7 @@ xbias ibias pd bota1 bota2 bota3 bota4 bota5 bota6 bota7 bota8 bref1 bref2 bref3
 vlow  slow  0 -0.28
 vhigh shigh 0 0.32
 vmbota1   bota1   dbota1   0
-XMlbota1  dbota1   dbota1   slow  slow  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; consumer diode, about 0.68 V at 5 uA
+XMlbota1  dbota1   dbota1   slow  slow  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; consumer diode, about 0.7 V at 7 uA
 cw_bota1  bota1   0 20f ; wire
 vmbota2   bota2   dbota2   0
 XMlbota2  dbota2   dbota2   slow  slow  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; consumer diode, about 0.68 V at 5 uA
@@ -86,9 +86,10 @@ cw_btrim2 btrim2  0 20f ; wire
 .control
 run
 
-* Output accuracy before power-down
-let worst = 0
-foreach out bota1 bota2 bota3 bota4 bota5 bota6 bota7 bota8 bref1 bref2 bref3 btrim1 btrim2
+* Output accuracy before power-down; bota1 carries 7 uA, the others 5 uA
+meas tran iout avg i(vmbota1) from=900n to=1000n
+let worst = abs(iout - 7u)/7u*100
+foreach out bota2 bota3 bota4 bota5 bota6 bota7 bota8 bref1 bref2 bref3 btrim1 btrim2
   meas tran iout avg i(vm$out) from=900n to=1000n
   let error = abs(iout - 5u)/5u*100
   let worst = (worst + error + abs(worst - error))/2

@@ -32,7 +32,7 @@ rth  taphis taphi 50
 vtl  taplos 0 0.825
 rtl  taplos taplo 50
 
-ib1 vdda bias1 5u
+ib1 vdda bias1 7u
 ib2 vdda bias2 5u
 ib3 vdda bias3 5u
 

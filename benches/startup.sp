@@ -25,8 +25,8 @@ rbin bins  bin  50
 
 * The bias current stops with pd and returns 100 ns after it, as from the
 * bias cell.
-ibb vdda biasb pwl(0 5u {tpd} 5u {tpd+1n} 0 {trel} 0 {trel+100n} 5u)
-ibc vdda biasc 5u
+ibb vdda biasb pwl(0 7u {tpd} 7u {tpd+1n} 0 {trel} 0 {trel+100n} 7u)
+ibc vdda biasc 7u
 ibd vdda biasd pwl(0 5u {tpd} 5u {tpd+1n} 0 {trel} 0 {trel+100n} 5u)
 ibe vdda biase 5u
 

@@ -21,7 +21,7 @@ XMref2    pgate   pgate   vdda  vdda  sky130_fd_pr__pfet_01v8 w=7 l=2 ad=2.03 as
 * ----------------------------------------------------------------------------
 * Uncascoded units with L = 2 um stay within 1 % over the 0.4 to 1.0 V pin
 * range and keep the gate line small enough for a 400 ns wake-up.
-XMout1    bota1   pgate   vdda  vdda  sky130_fd_pr__pfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 ; unit, 5 uA into bota1
+XMout1    bota1   pgate   vdda  vdda  sky130_fd_pr__pfet_01v8 w=9.8 l=2 ad=2.84 as=2.84 pd=20.18 ps=20.18 nf=1 ; 1.4 units, 7 uA into bota1, so the drawn stage 1 settles to 0.01% at ss_cold
 XMout2    bota2   pgate   vdda  vdda  sky130_fd_pr__pfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 ; unit, 5 uA into bota2
 XMout3    bota3   pgate   vdda  vdda  sky130_fd_pr__pfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 ; unit, 5 uA into bota3
 XMout4    bota4   pgate   vdda  vdda  sky130_fd_pr__pfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 ; unit, 5 uA into bota4

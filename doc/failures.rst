@@ -99,6 +99,19 @@ is named.
    ss_cold still reads 99: the error settles at -5.2 mV, and the release
    case at -10.5 mV in the clock after the hold lets go.
 
+1.13 Stage-1 settling of 0.0168% on the drawn mdac1 at ss_cold.
+   The extraction adds about 100 fF to each summing node and 90 to 97 fF
+   to each output, and at ss_cold the residue 10 ns before the end of phi2
+   was 0.0168% from its end against the 0.01% row (0.0063% on the
+   schematic with the estimated wire loads; residue bench, CI run of the
+   drawn-block configuration). The bias cell now gives stage 1 7 uA
+   instead of 5 uA, and every stage-1 current follows. Settling reads
+   0.0099% at 6 uA and 0.0074% at 7 uA (extracted, ss_cold, residue). The
+   stage-1 loop gain at 100 Hz falls to 59.5, 56.7 and 60.1 dB at tt,
+   ss_cold and ff_hot (from 62.0, 60.0 and 61.7), with pm1_deg 89.2, 93.3
+   and 88.2 (extracted, loop). The bias bench now holds bota1 to 7 uA and
+   reads 2.5% at tt, because its output device is 1.4 units wide.
+
 2. Comparators, clocks and bias
 -------------------------------
 

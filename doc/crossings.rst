@@ -1,0 +1,252 @@
+.. ============================================================================
+.. crossings.rst   block benches at the crossing corners
+.. ============================================================================
+
+Crossing corners
+================
+
+1. Corners and runs
+-------------------
+
+The specification's ranges allow corners where process, supply,
+temperature and passives do not move together. Each block's shortest bench
+was run once at the four crossings below with ``make crossings``
+(``tools/crossings.sh`` on ``signoff/crossings.toml``), outside CI. The
+stage-1 MDAC is simulated from its extracted layout, every other cell from
+its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 10 10 14
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - R and C
+   * - ``ss_hot_low``
+     - ss
+     - 1.7 V
+     - 70 C
+     - typical
+   * - ``ff_hot_low``
+     - ff
+     - 1.7 V
+     - 70 C
+     - typical
+   * - ``ss_cold_lowrc``
+     - ss
+     - 1.7 V
+     - 0 C
+     - low
+   * - ``ff_hot_highrc``
+     - ff
+     - 1.9 V
+     - 70 C
+     - high
+
+2. Results
+----------
+
+The figures of each bench are given below by crossing. A row of the
+specification or of the project is named beside its figure, and a miss is
+marked in bold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 12 12 12 12 14
+
+   * - Bench
+     - Figure (row)
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_lowrc
+     - ff_hot_highrc
+     - Limit
+   * - loop
+     - pm1_deg (ota1_pm)
+     - 90.4
+     - 88.8
+     - 91.0
+     - 88.6
+     - at least 60
+   * - loop
+     - pm2_deg (ota2_pm)
+     - 90.1
+     - 88.6
+     - 90.6
+     - 88.5
+     - at least 60
+   * - loop
+     - pmbe_deg (otabe_pm)
+     - 89.9
+     - 89.0
+     - 90.1
+     - 88.9
+     - at least 60
+   * - loop
+     - cm_pm_deg (ota_cm_pm)
+     - 106.0
+     - 97.6
+     - 103.4
+     - 96.3
+     - at least 60
+   * - loop
+     - gain1_db
+     - 58.6
+     - 60.1
+     - 59.8
+     - 61.9
+     -
+   * - loop
+     - gain2_db
+     - 51.6
+     - 55.8
+     - 51.9
+     - 57.4
+     -
+   * - loop
+     - gainbe_db (loop_gain_be)
+     - **51.55**
+     - 52.59
+     - 52.85
+     - 53.80
+     - at least 52
+   * - startup
+     - boot_clocks (boot_start)
+     - 2
+     - 2
+     - 2
+     - 2
+     - at most 10
+   * - startup
+     - cm_clocks (cm_start), stage 1 / stage 2
+     - 5 / 7
+     - 5 / 5
+     - 6 / 4
+     - 5 / 6
+     - at most 10
+   * - comparator
+     - threshold error, subadc upper / lower (mV)
+     - 0 / 0
+     - 0 / 0
+     - 5 / 5
+     - 0 / 0
+     -
+   * - comparator
+     - flash_error_mv
+     - 5
+     - 0
+     - 5
+     - 0
+     -
+   * - comparator
+     - delay_ns at 5 mV overdrive
+     - 1.43
+     - 1.01
+     - 1.50
+     - 0.85
+     -
+   * - comparator
+     - force_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - clock
+     - nonoverlap_ns
+     - 4.21
+     - 3.15
+     - 3.85
+     - 2.65
+     -
+   * - clock
+     - early_ns
+     - 4.13
+     - 3.11
+     - 4.03
+     - 2.37
+     -
+   * - clock
+     - pd_current_ua
+     - 0.0070
+     - 0.0085
+     - 0.0064
+     - 0.0095
+     -
+   * - bias
+     - output_error_pct
+     - 1.59
+     - 1.16
+     - 2.71
+     - 0.87
+     -
+   * - bias
+     - pd_current_ua
+     - 0.0029
+     - 0.047
+     - 0.0020
+     - 0.070
+     -
+   * - powerdown
+     - current_ua (pd_current)
+     -
+     - 0.24
+     -
+     - 0.34
+     - at most 5
+   * - powerdown
+     - pin_excursion_mv (pd_pin)
+     -
+     - 0
+     -
+     - 0
+     - at most 100
+
+The comparator thresholds are read in 5 mV steps (failure 4.7).
+
+3. Wake-up from discharged and charged decoupling
+-------------------------------------------------
+
+The wake bench was run with every reference output (refp, refn and vcm of
+the three domains) started at 0 V and at VDDA instead of at the power-down
+operating point (``benches/wakedecap.sp``), with trims at 98 and 30 and the
+input at +0.9 of full scale. These runs used the reference buffer before
+the trim current of its sense side was raised (failure 3.12), which moves
+the references by the trim codes' share only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Decoupling start
+     - clocks (wake, at most 20)
+     - margin_ns (at least 40)
+   * - ss_cold_lowrc
+     - 0 V
+     - 11
+     - 96.4
+   * - ss_cold_lowrc
+     - VDDA
+     - 11
+     - 96.9
+   * - ff_hot_low
+     - 0 V
+     - 12
+     - 95.2
+   * - ff_hot_low
+     - VDDA
+     - WAKE_FF_VDDA
+     - MARGIN_FF_VDDA
+
+4. Findings
+-----------
+
+Two rows missed at a crossing. The trim span of both stages read 1.68% at
+ss_cold_lowrc, because it follows the res_high_po corner. The sense side of
+each reference servo now takes more of the trim current (failure 3.12), and
+the rows ``trim_span`` and ``trim_span2`` of ``signoff/crossings.toml``
+hold that case. The back-end loop gain read 51.55 dB at ss_hot_low against
+52 dB. It is listed in ``signoff/pending`` with its figure.
