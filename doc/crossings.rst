@@ -65,10 +65,10 @@ marked in bold.
      - Limit
    * - loop
      - pm1_deg (ota1_pm)
-     - 90.4
-     - 88.8
      - 91.0
-     - 88.6
+     - 89.2
+     - 91.7
+     - 88.8
      - at least 60
    * - loop
      - pm2_deg (ota2_pm)
@@ -93,10 +93,10 @@ marked in bold.
      - at least 60
    * - loop
      - gain1_db
-     - 58.6
-     - 60.1
-     - 59.8
-     - 61.9
+     - 54.0
+     - 57.3
+     - 56.5
+     - 60.3
      -
    * - loop
      - gain2_db
@@ -121,10 +121,10 @@ marked in bold.
      - at most 10
    * - startup
      - cm_clocks (cm_start), stage 1 / stage 2
-     - 5 / 7
-     - 5 / 5
-     - 6 / 4
-     - 5 / 6
+     - 4 / 7
+     - **99** / 5
+     - 5 / 4
+     - 4 / 6
      - at most 10
    * - comparator
      - threshold error, subadc upper / lower (mV)
@@ -189,6 +189,62 @@ marked in bold.
      - 0.0020
      - 0.070
      -
+   * - refbuf
+     - pm_deg (refbuf_pm)
+     - 73.1
+     - 73.1
+     - 72.8
+     - 71.8
+     - at least 60
+   * - refbuf
+     - ref_error_pct
+     - 0.0039
+     - 0.0052
+     - 0.0079
+     - 0.0040
+     -
+   * - refbuf
+     - domain_error_pct
+     - 0.24
+     - 0.14
+     - 0.44
+     - 0.23
+     -
+   * - trim
+     - span_pct
+     - 3.29
+     - 4.91
+     - 2.46
+     - 5.96
+     -
+   * - trim
+     - wake_clocks
+     - 4
+     - 5
+     - 3
+     - 5
+     -
+   * - trim
+     - pd_current_ua
+     - 0.0013
+     - 0.018
+     - 0.00078
+     - 0.019
+     -
+   * - trimspan
+     - trim_span_pct (trim_span)
+     - 3.21
+     - 4.82
+     - 2.34
+     - 5.97
+     - at least 2.0
+   * - trimspan
+     - trim_span2_pct (trim_span2)
+     - 3.21
+     - 4.82
+     - 2.34
+     - 5.98
+     - at least 2.0
    * - powerdown
      - current_ua (pd_current)
      -
@@ -204,7 +260,12 @@ marked in bold.
      - 0
      - at most 100
 
-The comparator thresholds are read in 5 mV steps (failure 4.7).
+The comparator thresholds are read in 5 mV steps (failure 4.7). The loop,
+startup, refbuf, trim and trimspan figures are from runs made after the
+last change to their cells (the trim current of failure 3.12 and the 7 uA
+stage-1 bias of failure 1.13); the comparator, clock, bias and powerdown
+figures from runs made before those changes, which do not touch their
+cells or, in power-down, carry no current.
 
 3. Wake-up from discharged and charged decoupling
 -------------------------------------------------
@@ -212,9 +273,9 @@ The comparator thresholds are read in 5 mV steps (failure 4.7).
 The wake bench was run with every reference output (refp, refn and vcm of
 the three domains) started at 0 V and at VDDA instead of at the power-down
 operating point (``benches/wakedecap.sp``), with trims at 98 and 30 and the
-input at +0.9 of full scale. These runs used the reference buffer before
-the trim current of its sense side was raised (failure 3.12), which moves
-the references by the trim codes' share only.
+input at +0.9 of full scale. These four runs used the reference buffer
+before the trim current of its sense side was raised (failure 3.12) and
+stage 1 at its former 5 uA bias (failure 1.13), and were not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -238,15 +299,18 @@ the references by the trim codes' share only.
      - 95.2
    * - ff_hot_low
      - VDDA
-     - WAKE_FF_VDDA
-     - MARGIN_FF_VDDA
+     - 12
+     - 95.1
 
 4. Findings
 -----------
 
-Two rows missed at a crossing. The trim span of both stages read 1.68% at
-ss_cold_lowrc, because it follows the res_high_po corner. The sense side of
-each reference servo now takes more of the trim current (failure 3.12), and
-the rows ``trim_span`` and ``trim_span2`` of ``signoff/crossings.toml``
-hold that case. The back-end loop gain read 51.55 dB at ss_hot_low against
-52 dB. It is listed in ``signoff/pending`` with its figure.
+Three rows missed at a crossing. The trim span of both stages read 1.68%
+at ss_cold_lowrc, because it follows the res_high_po corner. The sense side
+of each reference servo now takes more of the trim current (failure 3.12),
+and the rows ``trim_span`` and ``trim_span2`` of ``signoff/crossings.toml``
+hold that case. The back-end loop gain reads 51.55 dB at ss_hot_low against
+52 dB, and with the 7 uA stage-1 bias the stage-1 output common mode
+settles at -11.3 mV at ff_hot_low, so ``cm_start`` reads 99 there (5
+clocks at 5 uA). Both are listed in ``signoff/pending`` with their
+figures.

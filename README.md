@@ -9,9 +9,10 @@ with 7-bit thermometer DACs, so the digital correction adds the raw decisions
 with fixed binary weights. Each stage uses a single-stage folded-cascode OTA,
 because only the straightness of the residue matters.
 
-This release holds the first transistor cut of every analog block and the
-whole converter core, simulated as schematics. The model, the controller and
-the drawn stage-1 MDAC are not built yet (section 5).
+This release holds every analog block as transistors, the whole converter
+core, and the stage-1 MDAC drawn with a gdstk script, clean in Magic and
+netgen and simulated from its extraction in every bench that holds it. The
+model, the controller and its flow are not built yet (section 5).
 
 ## 1. Block diagram
 
@@ -28,7 +29,8 @@ The signal path and the reference domains are shown below.
 ```
 
 The cells are listed in the next table. Each is one SPICE file in `cells/`,
-and `top/adc_core.sp` joins them.
+and `top/adc_core.sp` joins them. The stage-1 MDAC, with its OTA and
+bootstrapped switches, is also drawn by `layout/mdac1.py`.
 
 | Cell      | Contents                                                        |
 |-----------|-----------------------------------------------------------------|
@@ -45,126 +47,176 @@ and `top/adc_core.sp` joins them.
 | clkgen    | input gating by pd, non-overlapping phases, strobes              |
 | bias      | mirrors from ibias, pd clamp of the pin                          |
 
+The drawn stage-1 MDAC is shown below (`doc/mdac1_layout.png`, generated
+by `tools/layout_png.py` from `build/layout/mdac1.gds`). Its 250 fF units
+form a common-centroid row inside a ring of dummy units, the OTA input
+pair is interdigitated with dummy fingers at both ends, and the
+summing-node routes of the two sides are mirror images.
+
+![stage-1 MDAC layout](doc/mdac1_layout.png)
+
 ## 2. Results
 
-The figures below come from one `signoff run signoff/yamrefpipe.toml`
-inside `.ci/run` on a clean clone (2026-12-20), simulated from the
-schematics with estimated wire loads. None comes from an extracted layout
-or from the model. Rows marked (extracted) in the specification are still
-judged on the schematic until mdac1 is drawn.
+The figures below come from the clean-clone CI run of 2026-12-21 (both
+`signoff run`s inside `.ci/run`, commit e33f47a). In every bench the stage-1
+MDAC is simulated from its extracted layout (capacitance only) and every
+other cell from its schematic with estimated wire loads. None comes from
+the model.
+
+The first table holds the rows of the specification and of the project at
+the three corners.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_tt | adc.error_lsb | at most 2 LSB | 0.50 | | |
-| function | adc.error_lsb | at most 4 LSB | 0.50 | 0.73 | 0.95 |
-| power | adc.power_mw | at most 8 mW | 1.73 | | |
+| function_tt | adc.error_lsb | at most 2 LSB | 0.75 | | |
+| function | adc.error_lsb | at most 4 LSB | 0.75 | 0.64 | 0.79 |
+| power | adc.power_mw | at most 8 mW | 1.87 | | |
 | pd_current | powerdown.current_ua | at most 5 uA | | | 0.34 |
 | pd_pin | powerdown.pin_excursion_mv | at most 100 mV | | | 0 |
-| wake | wake.clocks | at most 20 | 11 | 13 | 11 |
-| residue | residue.error_mv | at most 1.2 mV | 0.40 | 0.50 | 0.42 |
-| ota1_pm | loop.pm1_deg | at least 60 deg | 89.4 | 94.5 | 88.3 |
-| ota2_pm | loop.pm2_deg | at least 60 deg | 88.9 | 91.4 | 88.0 |
+| wake | wake.clocks | at most 20 | 12 | 13 | 11 |
+| residue (drawn block) | residue.error_mv | at most 1.2 mV | 0.12 | 0.19 | 0.16 |
+| settling (drawn block) | residue.settle_error_pct | at most 0.01% | 0.0022 | 0.0074 | 0.0014 |
+| ota1_pm, ota1_pm_drawn | loop.pm1_deg | at least 60 deg | 89.2 | 93.3 | 88.2 |
+| ota2_pm | loop.pm2_deg | at least 60 deg | 88.9 | 91.5 | 88.0 |
 | otabe_pm | loop.pmbe_deg | at least 60 deg | 89.0 | 90.7 | 88.6 |
-| ota_cm_pm | loop.cm_pm_deg | at least 60 deg | 96.7 | 99.3 | 96.4 |
+| ota_cm_pm | loop.cm_pm_deg | at least 60 deg | 98.9 | 100.5 | 98.5 |
+| loop_gain_be | loop.gainbe_db | at least 52 dB | 53.95 | 53.64 | 53.01 |
 | refbuf_pm | refbuf.pm_deg | at least 60 deg | 70.8 | 69.0 | 72.8 |
 | boot_start | startup.boot_clocks | at most 10 | 2 | 2 | 2 |
-| cm_start | startup.cm_clocks | at most 10 | 4 | 4 | 4 |
-| trim_span | residue.trim_span_pct | at least 2.0% | 2.67 | 2.28 | 3.13 |
-| settling | residue.settle_error_pct | at most 0.01% | 0.0011 | 0.0063 | 0.0003 |
-| dither_span | residue.dither_lsb | at least 1 LSB | 14.5 | 15.2 | 13.8 |
-| capture_margin | adc.margin_ns | at least 40 ns | 97.4 | 96.3 | 96.1 |
-| wake_capture_margin | wake.margin_ns | at least 40 ns | 94.9 | 96.2 | 95.9 |
+| cm_start | startup.cm_clocks | at most 10 | 5 | 6 | 5 |
+| trim_span | trimspan.trim_span_pct | at least 2.0% | 3.80 | 3.17 | 4.46 |
+| trim_span2 | trimspan.trim_span2_pct | at least 2.0% | 3.80 | 3.17 | 4.46 |
+| dither_span | dacstep.dither_lsb | at least 1 LSB | 14.6 | 15.3 | 14.1 |
+| dither_span2 | dacstep.dither2_lsb | at least 1 LSB | 14.5 | 15.0 | 14.0 |
+| capture_margin | adc.margin_ns | at least 40 ns | 97.5 | 96.9 | 98.0 |
+| wake_capture_margin | wake.margin_ns | at least 40 ns | 95.4 | 96.6 | 96.3 |
 
-The rows of the model (sndr, inl, convergence, model_agreement) and of the
-controller and its flow have no bench yet and stand in `signoff/pending`.
-The rows pd_pin, trim_span, settling, dither_span, capture_margin and
-wake_capture_margin are the project's own, added for the design-review
-findings DR2, DR5, DR7 and DR8 and for the dither.
+The mismatch rows run 8 fixed seeds at tt. The next table gives the range
+over the seeds and the worst one.
 
-At mid-code the stage-1 DAC step is 256.4 LSB of the back end at tt, and
-trim codes 0 and 127 move it to 249.5 and 263.3 LSB (residue bench). The
-sixteen codes of the adc bench at tt run from 45 to 979 in steps of 62 or
-63 codes.
+| Row | Figure | Limit | Seeds | Worst seed |
+|---|---|---|---|---|
+| comparator_mismatch | comparator.comparator_error_mv | at most 70 mV | 5 to 35 | 7 |
+| reference_mismatch | refbuf.domain_error_pct | at most 0.7% | 1.41 to 4.33 (not met) | 6 |
+| dac_step1_mismatch | dacstep.step_error1_pct | at most 1.5% | 0.36 to 5.44 (not met) | 3 |
+| dac_step2_mismatch | dacstep.step_error2_pct | at most 1.5% | 0.16 to 5.95 (not met) | 3 |
+
+The adc bench also prints the offset and gain error of the sixteen codes
+against the ideal transfer from its own reference inputs: 0.06, 0.00 and
+0.00 LSB of offset and -0.54%, -1.21% and -0.07% of gain at tt, ss_cold
+and ff_hot. Its sixteen codes at tt run from 45 to 979. At mid-code the
+stage-1 DAC step is 256.7 LSB of the back end at tt, and trim codes 0 and
+127 move it to 246.7 and 266.5 LSB (trimspan bench).
+
+The drawn stage-1 MDAC passes DRC in the kit's KLayout deck and in Magic's
+full rules, and LVS in netgen (372 devices, 26 ports), in 263.6 x 220.4 um
+(58105 um2 by signoff's count). Its rows are met with mdac1 extracted, and
+they stand in `signoff/pending` only because their benches also hold cells
+that are not drawn (section 5).
 
 ## 3. Use
 
 The tools below must be on the path: `signoff` (the project's sign-off
-command), ngspice, the SKY130A kit under `$PDK_ROOT`, GNU make and Python 3
-with the packages of `requirements.txt`. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
-every failure stands in `signoff/pending`.
+command), ngspice, Magic, netgen, KLayout, the SKY130A kit under
+`$PDK_ROOT`, GNU make and Python 3 with the packages of `requirements.txt`
+(NumPy, pytest and gdstk). Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off; `SIGNOFF OPEN` means that every failure
+stands in `signoff/pending`.
 
 The main job converts sixteen DC levels through the whole converter at the
-typical corner:
+typical corner and prints each level with its code when it ends:
 
+    make layout
     make adc
 
-The tests (the measurement tests, the whole sign-off run, and the list of
-open items) run with:
+`make adc` prints nothing while ngspice runs, which takes about 22 minutes
+on one core of this machine. The tests (the measurement tests, both
+sign-off runs side by side, and the list of open items) run with:
 
     make test
 
-`make bench BENCH=loop CORNER=ss_cold` runs one bench at one corner, and
-`make gmid` writes the gm/ID tables that the devices were sized from.
+`make layout` writes `build/layout/mdac1.gds` (Magic's device generators
+run on the first call), `make bench BENCH=loop CORNER=ss_cold` runs one
+bench at one corner, `make crossings` runs the block benches at the
+crossing corners (section 4), and `make gmid` writes the gm/ID tables that
+the devices were sized from.
 
 ## 4. Verification
 
+Two configurations are signed off in CI. `signoff/yamrefpipe.toml` (kind
+models) holds every locked row but the residue, the project's own rows and
+the mismatch rows. `signoff/mdac1.toml` (kind analog) holds the drawn
+stage-1 MDAC with DRC, LVS and extraction, the locked residue row, and the
+project's rows on the drawn block (settling and the stage-1 phase margin).
 Every bench runs at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and
 C) and ff_hot (ff, 1.9 V, 70 C, low R and C), except the powerdown bench
-(ff_hot only) and the adc bench's power row (tt only). The clean-clone CI
-run behind section 2 took 45 minutes on eight cores, with eight
-ngspice runs side by side: the sign-off run's main phase took 41 minutes
-and its fault phase 1.5 minutes, and the gm/ID tables about 1.5 minutes.
+(ff_hot only), the adc bench's power row (tt only) and the mismatch rows (8
+fixed seeds at tt). In both configurations mdac1 is simulated from its
+extraction and every other cell from its schematic.
 
-The time of each bench run in that CI run is given below in minutes, with
-the plan's estimate of CPU time a run. Each run used one thread. The
-whole-converter logs also keep ngspice's own analysis and expansion times.
+The clean-clone CI run took 56 minutes on eight cores with an empty HOME:
+the models configuration's benches 46 minutes and its fault phase 7.6
+minutes, the drawn block's benches 12 minutes, side by side. Two niced
+crossing runs shared the machine during that run. The time of each bench
+run is given below in minutes of one ngspice thread, with nine to eleven
+runs on eight cores. Where a bench prints ngspice's own analysis time
+(adc, wake, powerdown, residue, dacstep, trimspan) that is given, and it
+agreed with the run's wall time within 2%; the others give the wall time.
+The target is the plan's CPU time a run.
 
-| Bench | Plan | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| adc | 16 | 20.9 | 22.4 | 22.1 |
-| wake | 10 | 17.6 | 18.0 | 15.7 |
-| powerdown | 5 | | | 1.9 |
-| residue | 3 | 30.0 | 32.4 | 28.6 |
-| loop | 1 | 1.2 | 0.5 | 0.9 |
-| refbuf | 1 | 0.6 | 0.4 | 0.4 |
-| startup | 2 | 2.4 | 2.2 | 2.2 |
+| Bench | Target | tt | ss_cold | ff_hot | Seeds at tt |
+|---|---|---|---|---|---|
+| adc | 20 | 22.2 | 25.4 | 21.0 | |
+| wake | 20 | 24.6 | 30.2 | 23.6 | |
+| powerdown | 2 | | | 2.4 | |
+| residue (drawn block) | 12 | 11.7 | 12.3 | 10.9 | |
+| dacstep | 3.5 | 5.0 | 5.5 | 5.0 | 4.2 to 4.8 |
+| trimspan | 6 | 12.1 | 12.3 | 11.0 | |
+| startup | 2 | 5.7 | 7.2 | 5.5 | |
+| loop (each configuration) | 1.5 | 0.3 | 0.5 | 0.6 | |
+| refbuf | 1.5 | 0.3 | 0.3 | 0.3 | 0.2 |
+| comparator | 1.5 | | | | 0.5 to 0.8 |
 
-The whole converter holds about 3200 MOSFET instances. ngspice expands
-every kit transistor with its own model cards, so the read-in time grows
-faster than the device count (failure 4.2 in `doc/failures.rst`). The
-residue bench runs at reltol 1e-4, ten times tighter than ngspice's
-default, because at the default the residue scatters by 1.4 mV (failure
-4.3), and that makes it ten times slower than planned.
+Most benches are still over their targets, and the whole run is over the
+45 minutes aimed at. The adc bench converts one level a clock in an order
+that jumps across the full scale, and the residue bench five levels a
+comparator segment; gear integration costs the whole-converter benches
+1.35 times the default's timepoints. The trimspan bench runs three codes
+from one load, and each code still costs about 4 minutes. The startup bench now also starts two stage-2
+MDACs and watches the release for 14 clocks. Cutting these further is
+open.
 
-The comparator, clock, bias and trim benches feed no row, so `signoff run`
-leaves them out. They were run with `signoff sim` at the three corners
-while the blocks were designed, on the cells as committed, with the
-figures below (schematic).
+The whole-converter benches use gear integration, because at ngspice's
+default a StrongARM could resolve the wrong way far from its threshold.
+Under gear no decision of a converted level differed from a reference run
+at reltol 1e-4 (ff_hot, failure 4.6), at 1.35 times the default's
+timepoints. The residue, dacstep and trimspan benches run at reltol 1e-4,
+because at the default the residue scatters by 1.4 mV (failure 4.3).
 
-| Bench | Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| comparator | threshold_error_mv | 2.0 | 2.0 | 2.5 |
-| comparator | delay_ns | 1.07 | 1.51 | 0.84 |
-| comparator | flash_error_mv | 3.0 | 2.0 | 3.5 |
-| clock | nonoverlap_ns | 3.07 | 3.85 | 2.65 |
-| clock | early_ns | 3.03 | 4.03 | 2.37 |
-| clock | pd_current_ua | 0.0074 | 0.0064 | 0.0095 |
-| bias | output_error_pct | 1.18 | 2.71 | 0.87 |
-| trim | span_pct | 2.71 | 2.40 | 3.12 |
-| trim | wake_clocks | 3 | 4 | 3 |
+The comparator, clock, bias and trim benches feed no row of the CI
+configurations, so `signoff run` leaves them out. They were run with
+`signoff sim` while the blocks were designed, and at the four crossing
+corners with `make crossings`. `doc/crossings.rst` holds every crossing
+figure, including the wake bench with the reference decoupling started at
+0 V and at VDDA.
 
 The measurements in `yamrefpipe/` (raw-bit capture on the clock edges,
-alignment into codes, the best-fit code error, the wake count, the residue
-fit per segment, power) have their own tests in `tests/`, run by
-`make pytest`. The planted fault `tests/faults/cmfb_swapped_references.patch`
-swaps the recharge references of one CMFB refresh capacitor in ota1, and
-signoff checks that the start-up row then fails. In the CI run above it
-read 99 clocks (never settled) at every corner, against 4 without it.
+alignment into codes, the best-fit and ideal code errors, the wake count,
+the residue fit per segment, the calibration pairs, power, and the
+decision comparison of two runs) have their own tests in `tests/`, run by
+`make pytest`. Two planted faults are signed off:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| recharge references of one CMFB refresh capacitor swapped in the scaled OTA | `tests/faults/cmfb_swapped_references.patch` | row `cm_start` (stage-2 OTA) |
+| via2 left out of the sump route of the drawn mdac1 | `tests/faults/summing_node_via_missing.patch` | LVS of `signoff/mdac1.toml` |
 
 ## 5. Open items
 
 Every row of the specification that is not met, and every part that is not
 built, stands in `signoff/pending` with its reason, and CI prints that list.
-The design review and its coverage are in `doc/design_review.rst`, and the
-design failures met so far in `doc/failures.rst`.
+The mismatch rows of the reference domains and of the untrimmed DAC steps
+are not met (failure 3.11), and the back-end loop gain misses its row by
+0.45 dB at the ss, 1.7 V, 70 C crossing. The design review and its coverage
+are in `doc/design_review.rst`, and the design failures met so far in
+`doc/failures.rst`.
