@@ -37,11 +37,11 @@ layout:
 # ----------------------------------------------------------------------------
 
 # Main job: sixteen DC levels through the whole converter at typical.
-adc:
+adc: layout
 	signoff sim $(CONFIG) adc --corner tt --out build/adc
 	@cat build/adc/spec/adc/tt/codes.txt
 
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)_$(CORNER)
 
 # Block benches at the crossing corners, outside CI.

@@ -112,6 +112,22 @@ is named.
    and 88.2 (extracted, loop). The bias bench now holds bota1 to 7 uA and
    reads 2.5% at tt, because its output device is 1.4 units wide.
 
+1.14 Back-end loop gain of 51.55 dB at ss, 1.7 V, 70 C (open).
+   The row holds 52 dB, and the crossing run reads 51.55 dB, with the
+   stage-2 loop at 51.6 dB (loop, crossing ss_hot_low, schematic of the
+   scaled OTA). Slow devices, low supply and heat together lower the
+   output resistance of the scaled OTA. A longer PMOS cascode would raise
+   it, but its replica must then be matched again (failure 1.10), so the
+   case stands in ``signoff/pending`` with its figure.
+
+1.15 Stage-1 output common mode at -11.3 mV at ff, 1.7 V, 70 C (open).
+   With the 7 uA stage-1 bias of failure 1.13 the output common mode of
+   the drawn stage 1 settles at -11.3 mV from both rails at that crossing,
+   so cm_clocks reads 99 against 10 (startup, crossing ff_hot_low,
+   extracted). With 5 uA it read 5 clocks. The replica's vbref needs a
+   small shift, which changes the drawn OTA and was not done; the case
+   stands in ``signoff/pending`` with its figure.
+
 2. Comparators, clocks and bias
 -------------------------------
 

@@ -126,7 +126,6 @@ stands in `signoff/pending`.
 The main job converts sixteen DC levels through the whole converter at the
 typical corner and prints each level with its code when it ends:
 
-    make layout
     make adc
 
 `make adc` prints nothing while ngspice runs, which takes about 22 minutes
@@ -136,7 +135,7 @@ sign-off runs side by side, and the list of open items) run with:
     make test
 
 `make layout` writes `build/layout/mdac1.gds` (Magic's device generators
-run on the first call), `make bench BENCH=loop CORNER=ss_cold` runs one
+run on the first call, and `make adc` and `make bench` call it first), `make bench BENCH=loop CORNER=ss_cold` runs one
 bench at one corner, `make crossings` runs the block benches at the
 crossing corners (section 4), and `make gmid` writes the gm/ID tables that
 the devices were sized from.
