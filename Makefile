@@ -8,7 +8,7 @@ DRAWN   := signoff/mdac1.toml
 CORNER  ?= tt
 BENCH   ?= adc
 
-.PHONY: all build gmid trimdrive layout adc bench crossings test pytest signoff pending clean
+.PHONY: all build gmid trimdrive layout adc bench crossings flow test pytest signoff pending clean
 
 all: build
 
@@ -48,6 +48,10 @@ bench: layout
 crossings:
 	tools/crossings.sh
 
+# Controller through the stock OpenROAD flow
+flow:
+	SIGNOFF_DIR=build/flow bash flow/run.sh
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -58,11 +62,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run side by side; either one failing fails the target.
-# Six and three cores keep the whole-converter runs (2.2 GB each) in memory.
+# Seven and two cores keep the whole-converter runs (2.2 GB each) in memory.
 signoff:
 	mkdir -p build
-	signoff run $(CONFIG) -j 6 > build/signoff_models.log 2>&1 & models=$$!; \
-	signoff run $(DRAWN) -j 3 > build/signoff_drawn.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG) -j 7 > build/signoff_models.log 2>&1 & models=$$!; \
+	signoff run $(DRAWN) -j 2 > build/signoff_drawn.log 2>&1 & drawn=$$!; \
 	wait $$models; models_status=$$?; wait $$drawn; drawn_status=$$?; \
 	cat build/signoff_models.log build/signoff_drawn.log; \
 	test $$models_status -eq 0 && test $$drawn_status -eq 0

@@ -8,6 +8,7 @@ yamrefpipe adc: sixteen DC levels, trims at mid-code
 .include ibias_source.sp
 .include converter.sp
 
+* trim_load stays low, so both trims keep the controller's reset code 64.
 .param period=200n trim1=64 trim2=64
 
 * ----------------------------------------------------------------------------
@@ -17,15 +18,19 @@ yamrefpipe adc: sixteen DC levels, trims at mid-code
 * One level a clock from period 5, changed in the middle of phi2. Low and
 * high levels alternate, so every stage's input jumps between conversions
 * and a comparator that keeps its last decision shows as a code error.
+* -0.22475 V and +0.22475 V put stage 2's input (2 vin - D 0.6 V) 0.5 mV
+* from its thresholds, above +0.15 V and below -0.15 V, so its comparators
+* resolve late and their raw bits test the controller's capture edges.
 
-vpd  pdd  0 0
-vpdb pdbd 0 {vdd}
+vpd   pdd   0 0
+vpdb  pdbd  0 {vdd}
+vload loadd 0 0
 vinp inpd 0 pwl(
 + 0 {0.9+(-0.54963)/2}  1160n {0.9+(-0.54963)/2}  1161n {0.9+(+0.55037)/2}  1360n {0.9+(+0.55037)/2}
 + 1361n {0.9+(-0.47630)/2}  1560n {0.9+(-0.47630)/2}  1561n {0.9+(+0.47704)/2}  1760n {0.9+(+0.47704)/2}
 + 1761n {0.9+(-0.40296)/2}  1960n {0.9+(-0.40296)/2}  1961n {0.9+(+0.40370)/2}  2160n {0.9+(+0.40370)/2}
 + 2161n {0.9+(-0.32963)/2}  2360n {0.9+(-0.32963)/2}  2361n {0.9+(+0.33037)/2}  2560n {0.9+(+0.33037)/2}
-+ 2561n {0.9+(-0.25630)/2}  2760n {0.9+(-0.25630)/2}  2761n {0.9+(+0.25704)/2}  2960n {0.9+(+0.25704)/2}
++ 2561n {0.9+(-0.22475)/2}  2760n {0.9+(-0.22475)/2}  2761n {0.9+(+0.22475)/2}  2960n {0.9+(+0.22475)/2}
 + 2961n {0.9+(-0.18296)/2}  3160n {0.9+(-0.18296)/2}  3161n {0.9+(+0.18370)/2}  3360n {0.9+(+0.18370)/2}
 + 3361n {0.9+(-0.10963)/2}  3560n {0.9+(-0.10963)/2}  3561n {0.9+(+0.11037)/2}  3760n {0.9+(+0.11037)/2}
 + 3761n {0.9+(-0.03630)/2}  3960n {0.9+(-0.03630)/2}  3961n {0.9+(+0.03704)/2}
@@ -35,7 +40,7 @@ vinn innd 0 pwl(
 + 1361n {0.9-(-0.47630)/2}  1560n {0.9-(-0.47630)/2}  1561n {0.9-(+0.47704)/2}  1760n {0.9-(+0.47704)/2}
 + 1761n {0.9-(-0.40296)/2}  1960n {0.9-(-0.40296)/2}  1961n {0.9-(+0.40370)/2}  2160n {0.9-(+0.40370)/2}
 + 2161n {0.9-(-0.32963)/2}  2360n {0.9-(-0.32963)/2}  2361n {0.9-(+0.33037)/2}  2560n {0.9-(+0.33037)/2}
-+ 2561n {0.9-(-0.25630)/2}  2760n {0.9-(-0.25630)/2}  2761n {0.9-(+0.25704)/2}  2960n {0.9-(+0.25704)/2}
++ 2561n {0.9-(-0.22475)/2}  2760n {0.9-(-0.22475)/2}  2761n {0.9-(+0.22475)/2}  2960n {0.9-(+0.22475)/2}
 + 2961n {0.9-(-0.18296)/2}  3160n {0.9-(-0.18296)/2}  3161n {0.9-(+0.18370)/2}  3360n {0.9-(+0.18370)/2}
 + 3361n {0.9-(-0.10963)/2}  3560n {0.9-(-0.10963)/2}  3561n {0.9-(+0.11037)/2}  3760n {0.9-(+0.11037)/2}
 + 3761n {0.9-(-0.03630)/2}  3960n {0.9-(-0.03630)/2}  3961n {0.9-(+0.03704)/2}
@@ -49,14 +54,27 @@ vinn innd 0 pwl(
 * can resolve the wrong way far from its threshold. With it no decision of
 * a converted level differs from a reference run at reltol 1e-4 (ff_hot).
 .option klu method=gear
-.tran 0.25n 5.2u 0 2n
+
+* The controller's code of the last level is read at the falling edge at 5.31 us
+.tran 0.25n 5.32u 0 2n
 .save v(clk) v(inp) v(inn) v(vdda) v(refp_in) v(refn_in) i(vvdda) i(vsource)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8) v(raw9)
 + v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17) v(raw18)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid)
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* d_cosim opens ctrl.vvp only when the run starts, so it is built here into
+* the run folder. A missing image hangs the run instead of failing it, so a
+* failed build stops ngspice.
+set built = `iverilog -g2012 -o ctrl.vvp -s yamrefpipe_ctrl_loop $ROOT/rtl/yamrefpipe_ctrl.sv $ROOT/benches/ctrl_loop.sv 2>ctrl_build.log && echo yes || echo no`
+if $built eq no
+  echo "the controller did not build, see ctrl_build.log"
+  quit 1
+end
+
 run
 * analysis and expansion times stay in the log
 rusage all
@@ -75,8 +93,10 @@ echo "vref $&vref" >> supply.txt
 let vind = v(inp) - v(inn)
 linearize v(clk) vind v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
 + v(raw9) v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17) v(raw18)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid)
 wrdata adc.txt v(clk) vind v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
 + v(raw9) v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17) v(raw18)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid)
 .endc
 
 .end

@@ -13,8 +13,11 @@
 * Power-down released 10 ns after a rising clock edge, input at +0.9 of full scale
 * ----------------------------------------------------------------------------
 
-vpd  pdd  0 pwl(0 {vdd} 420n {vdd} 421n 0)
-vpdb pdbd 0 pwl(0 0 420n 0 421n {vdd})
+* The trims are loaded through trim_load at the rising edge at 210 ns, while
+* pd is high, as the system restores them from its store.
+vpd   pdd   0 pwl(0 {vdd} 420n {vdd} 421n 0)
+vpdb  pdbd  0 pwl(0 0 420n 0 421n {vdd})
+vload loadd 0 pwl(0 0 160n 0 161n {vdd} 260n {vdd} 261n 0)
 vinp inpd 0 {0.9 + 0.54/2}
 vinn innd 0 {0.9 - 0.54/2}
 
@@ -30,10 +33,21 @@ vinn innd 0 {0.9 - 0.54/2}
 .save v(clk) v(pd) v(vdda)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8) v(raw9)
 + v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17) v(raw18)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid)
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* d_cosim opens ctrl.vvp only when the run starts, so it is built here into
+* the run folder. A missing image hangs the run instead of failing it, so a
+* failed build stops ngspice.
+set built = `iverilog -g2012 -o ctrl.vvp -s yamrefpipe_ctrl_loop $ROOT/rtl/yamrefpipe_ctrl.sv $ROOT/benches/ctrl_loop.sv 2>ctrl_build.log && echo yes || echo no`
+if $built eq no
+  echo "the controller did not build, see ctrl_build.log"
+  quit 1
+end
+
 run
 * analysis and expansion times stay in the log
 rusage all
@@ -42,8 +56,10 @@ echo "vdd $&vddmean" > supply.txt
 echo "period 200e-9" >> supply.txt
 linearize v(clk) v(pd) v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
 + v(raw9) v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17) v(raw18)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid)
 wrdata wake.txt v(clk) v(pd) v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
 + v(raw9) v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17) v(raw18)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid)
 .endc
 
 .end

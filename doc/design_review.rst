@@ -30,8 +30,11 @@ built yet name that part, and the part stands in ``signoff/pending``.
      - Three-valued vote per pair, window sum decides the step. Dither
        capacitors of at least one back-end LSB at the inputs of stages 1
        and 2, driven by ``dither[2:0]`` and active only with ``cal`` high.
-     - Rows ``dither_span`` and ``dither_span2`` (dacstep bench). The vote and the sweep of the
-       sub-LSB position come with the controller and the model (pending).
+     - Rows ``dither_span`` and ``dither_span2`` (dacstep bench). The
+       model bench prints ``step1_error_lsb`` and ``step2_error_lsb``, the
+       calibrated DAC steps against their weights averaged over a sweep of
+       the cal input across eight LSB, at every corner and seed. The
+       controller bench holds pairs whose difference equals the weight.
    * - DR2
      - Even-stage bits change near the rising edge, so a single-edge
        controller takes stage 2 one sample late at some corners, and
@@ -41,8 +44,11 @@ built yet name that part, and the part stands in ``signoff/pending``.
        clk falling. Every transition is kept 40 ns from its capture edge.
      - The adc and wake benches capture exactly on those edges and print
        the smallest margin (rows ``capture_margin`` and
-       ``wake_capture_margin``). RTL in the loop through d_cosim and the
-       flow's constraints come with the controller (pending).
+       ``wake_capture_margin``). The RTL runs in both benches through
+       d_cosim at every corner and forms the codes, two of the adc levels
+       put stage 2's input within 1 mV of a threshold, and the Python
+       alignment is printed as ``align_mismatch``. The flow's constraints
+       hold both edges (rows ``flow_slack_slow`` and ``flow_slack_fast``).
    * - DR3
      - A wake bench at mid-code trims cannot see the trim DACs, whose gate
        lines take about 77 clocks to return.
@@ -59,7 +65,10 @@ built yet name that part, and the part stands in ``signoff/pending``.
      - Frozen state machine, cleared window, 20 clocks plus the latency
        after release, ``cal_start`` ignored in power-down, saturating codes
        with ``trim_limit``, dropped codes after mode changes.
-     - Controller bench sequences (pending, with the controller).
+     - Controller bench (row ``ctrl_bench``): pd mid-window for 5 and
+       10000 clocks, ``cal_start`` in pd and while converting, ``rst_n``
+       mid-calibration, a vector demanding +3%, trims unchanged across pd,
+       no wrap. Planted fault ``vote_sign_inverted``.
    * - DR5
      - A 10 uA ibias forced into an unpowered diode keeps flowing, and an
        open pin is driven past a rail. A clock gated after the non-overlap
@@ -96,7 +105,9 @@ built yet name that part, and the part stands in ``signoff/pending``.
      - moderate
      - Budget at 343 K with a reference line. Long, low gm/ID folding sinks
        in the OTAs.
-     - The model's thermal total from .noise (pending, with the model).
+     - The model bench prints ``noise_input_uv``, its input-referred
+       total from .noise, at every corner and seed, and the rows ``sndr``
+       hold it at ff_hot.
    * - DR10
      - A plain FVF with a high-impedance internal node and a 20 to 200 pF
        MIM bank has 4 to 19 degrees of phase margin.
@@ -130,10 +141,11 @@ was simulated by the reviewers. Each is kept below with what was done.
      - No transistor bench samples a moving input, so sampling-switch
        distortion (2 kOhm more at the peaks gives -50 dB at 1 MHz) never
        reaches the model, which could still report 58 dB.
-     - Not built yet. The model must take the distortion from a short
-       transient at each corner that samples a -1 dBFS sine near 1 MHz
-       through bootsw and the mdac1 sampling network.
-     - Pending with the model.
+     - The model bench samples a -1 dBFS sine at 0.94 MHz through the
+       bootstrapped switches of the extracted mdac1 at every corner and
+       seed, and the model applies the fitted nonlinear terms to its own
+       input.
+     - Model bench figure ``sampling_hd3_db``; rows ``sndr``.
    * - R2.2
      - If a higher trim code raised the reference and a positive vote sum
        raised the code, the loop would run to a rail.
@@ -141,20 +153,24 @@ was simulated by the reviewers. Each is kept below with what was done.
        trimspan bench fails its measurement unless the DAC step rises with
        the code. A positive vote sum must lower the code, and the model
        must use the signed step measured from the circuit.
-     - Row ``trim_span`` (trimspan bench). The vote direction is pending
-       with the controller and the model.
+     - Row ``trim_span`` (trimspan bench). The controller lowers the code
+       on a positive vote sum (controller bench, test of the Python
+       reference), and the model takes the references at codes 0, 64 and
+       127 from each run and prints ``trim_step1_pct``.
    * - R2.3
      - pd asserted during calibration leaves pairs to run after release,
        so the first usable code can come 3.3 ms later.
-     - Not built yet. pd must end a running calibration and keep both trim
-       codes, so release always returns to conversion.
-     - Pending with the controller bench.
+     - pd ends a running calibration and keeps both trim codes, so
+       release always returns to conversion.
+     - Controller bench (row ``ctrl_bench``) and its Python reference's
+       test.
    * - R2.4
      - The extracted phase-margin row is judged only on the schematic,
        because ``ota1_pm`` stands in the models configuration.
      - Built for the loop. The loop bench runs in ``signoff/mdac1.toml``
-       on the extracted mdac1 with a 60-degree row. The model's gain is
-       pending with the model.
+       on the extracted mdac1 with a 60-degree row. The model's stage-1
+       gain is compared with a residue transient of the extracted mdac1
+       (row ``model_agreement``).
      - Row ``ota1_pm_drawn``.
 
 3. Findings of the review of the first cut
@@ -226,7 +242,9 @@ the run that covers it.
      - serious
      - The CMFB fault is planted in the scaled ota, and the startup bench
        starts two stage-2 MDACs from the rails and from power-down. The
-       layout fault is a via left out of the sump route.
+       layout fault is a via left out of the sump route. The model fault
+       is one stage-2 C1 unit typed at 5.756 um, aimed at the nominal
+       model run at tt, and the logic fault inverts the vote.
      - ``[[fault]]`` entries of both configurations.
    * - R3.8
      - A DAC-step bench that reloads the netlist for each trim code costs
@@ -239,9 +257,10 @@ the run that covers it.
      - A model run that repeats the block transients would cost over 8
        minutes a run.
      - serious
-     - The model bench (not built yet) takes its mismatch from operating
-       points and DC transfers.
-     - Pending with the model.
+     - The model bench takes its mismatch from operating points, short
+       stage transfers with capacitor loads and .noise, about 2.5 minutes
+       a seeded run and 4 a nominal one.
+     - Model bench, README time table.
    * - R3.10
      - Cutting the residue bench before the drawn block's configuration
        existed would leave the residue row ungated.

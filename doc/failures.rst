@@ -338,3 +338,48 @@ is named.
    the machine, and the kernel killed one run. CI runs the two
    configurations with six and three cores, which keeps at most nine
    simulations in memory.
+
+5. Model, controller and flow
+-----------------------------
+
+5.1 Calibration that stops at a rail in half the seeds (open).
+   The model bench's block runs put a calibrated stage's reference domain
+   up to 7.4% from the back-end domain (seed 2 at tt), while the trim span
+   is about 3.8% each way at tt. In 4 of the 8 seeds at tt a trim code
+   stops at 0 or 127, and the model gives 47.3 dB and 2.98 LSB at the
+   worst seed (model bench, tt, block runs with mdac1 extracted). The
+   cause is failure 3.11. A doubled span met the rows at every tt seed in
+   the model, but the sense side of the refbuf servo, biased at 3 uA, can
+   take no more trim current without being biased again. The three
+   attempts are in ``signoff/attempts/calibration_range-1.txt`` to
+   ``-3.txt``.
+
+5.2 INL read on over-range codes.
+   The model's INL first counted every transition of a ramp to 1.01 of
+   full scale. At ss_cold the lowest codes, reached only beyond -0.6 V
+   where the stage outputs pass 0.6 V, bent the fit and read 1.06 LSB.
+   INL is now taken over the transitions inside the full-scale input, and
+   codes already passed at the ramp's start have no transition.
+
+5.3 Noiseless cal inputs on a decision level.
+   The controller vectors' pairs with a difference equal to the weight put
+   the model's back-end residue exactly on a flash threshold, so rounding
+   decided the votes. That sequence now adds a quarter LSB to the input.
+
+5.4 Asynchronous reset against falling-edge registers.
+   The controller clears its registers of both clock edges from rst_n
+   directly. Constrained as a plain input, the falling-edge registers
+   missed recovery by about 60 ns in the flow's first run. The flow now
+   treats rst_n as asynchronous with a 10 ns release budget, and the
+   datasheet requires the system to release rst_n clear of both clock
+   edges. A reset synchroniser inside the controller would remove that
+   requirement.
+
+5.5 Back-end stage loaded by a powered-down MDAC.
+   The first back-end transfer deck loaded mdacbe with a powered-down
+   copy, whose floating top plates kicked the output and read 0.11%
+   settling error and 1.35 mV of memory after a full-scale reversal. The
+   model's stage decks now load each stage with the next stage's C1 + C2
+   taken from the capacitor deck. The real load lies between the two, so
+   the back-end settling term (0.011% at tt, 0.045% at ss_cold) is a lower
+   bound.

@@ -13,6 +13,7 @@ PERIOD = 200e-9
 VDD = 1.8
 VREF = 0.6
 STROBE_DELAY = 2e-9
+CODE_DELAY = 2.5e-9
 
 
 def ideal_conversion(vin):
@@ -65,3 +66,22 @@ def pipeline_waves(inputs, start=10e-9, step=0.25e-9, late=None):
                 when += late[1]
             raw[bit][time >= when] = VDD * value
     return time, clock, raw
+
+
+def controller_waves(time, inputs, start=10e-9, shift=0, first_valid=0, wrong=None):
+    """Code and valid waves of the controller converting the inputs of pipeline_waves.
+
+    The code of sample n appears CODE_DELAY after rising edge n + 6, or
+    n + 6 + shift for a stream off by shift clocks. valid rises with the code
+    of sample first_valid. wrong = (sample, lsb) adds lsb to one code.
+    """
+    code = {bit: np.zeros_like(time) for bit in range(10)}
+    valid = np.zeros_like(time)
+    for n, vin in enumerate(inputs):
+        when = start + (n + 6 + shift) * PERIOD + CODE_DELAY
+        value = ideal_code(vin) + (wrong[1] if wrong and wrong[0] == n else 0)
+        for bit in range(10):
+            code[bit][time >= when] = VDD * ((value >> bit) & 1)
+        if n == first_valid:
+            valid[time >= when] = VDD
+    return code, valid

@@ -4,7 +4,7 @@
 
 import numpy as np
 import pytest
-from conftest import PERIOD, ideal_code, pipeline_waves
+from conftest import PERIOD, controller_waves, ideal_code, pipeline_waves
 
 from yamrefpipe import capture
 from yamrefpipe.waves import MeasurementError
@@ -86,3 +86,45 @@ def test_margin_of_frozen_bits_fails():
     frozen = {bit: np.zeros_like(time) for bit in raw}
     with pytest.raises(MeasurementError):
         capture.smallest_margin(time, clock, frozen, 1.8)
+
+
+def controller_run(shift=0, first_valid=0, wrong=None):
+    time, clock, raw = pipeline_waves(INPUTS)
+    code, valid = controller_waves(time, INPUTS, shift=shift, first_valid=first_valid, wrong=wrong)
+    aligned, _, _ = capture.capture(time, clock, raw, 1.8)
+    return aligned, capture.controller_codes(time, clock, code, valid, 1.8)
+
+
+def test_controller_codes_agree_with_the_alignment():
+    aligned, (codes, valid, samples, ready) = controller_run()
+    assert list(codes[: len(INPUTS)]) == [ideal_code(v) for v in INPUTS]
+    assert list(samples[: len(INPUTS)]) == list(range(len(INPUTS)))
+    assert ready[0] == pytest.approx(10e-9 + 6 * PERIOD, abs=0.3e-9)
+    assert capture.mismatches(codes, valid, samples, aligned) == 0
+
+
+@pytest.mark.parametrize("shift", [1, -1])
+def test_controller_stream_one_clock_off_is_caught(shift):
+    # the inputs all differ, and after the last one both streams hold its code
+    aligned, (codes, valid, samples, _) = controller_run(shift=shift)
+    assert capture.mismatches(codes, valid, samples, aligned) == len(INPUTS) - 1
+
+
+@pytest.mark.parametrize("first_valid, count", [(2, 1), (3, 0)])
+def test_invalid_controller_codes_are_left_out(first_valid, count):
+    aligned, (codes, valid, samples, _) = controller_run(first_valid=first_valid, wrong=(2, 5))
+    assert capture.mismatches(codes, valid, samples, aligned) == count
+
+
+def test_controller_never_valid_fails():
+    aligned, (codes, valid, samples, _) = controller_run()
+    with pytest.raises(MeasurementError):
+        capture.mismatches(codes, np.zeros_like(valid), samples, aligned)
+
+
+def test_missing_code_bit_fails():
+    time, clock, _ = pipeline_waves(INPUTS)
+    code, valid = controller_waves(time, INPUTS)
+    del code[9]
+    with pytest.raises(MeasurementError):
+        capture.controller_codes(time, clock, code, valid, 1.8)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from conftest import ideal_code, pipeline_waves
+from conftest import controller_waves, ideal_code, pipeline_waves
 
 from yamrefpipe import post
 from yamrefpipe.waves import MeasurementError, read_scalars, read_table
@@ -15,19 +15,27 @@ from yamrefpipe.waves import MeasurementError, read_scalars, read_table
 CASES = Path(__file__).parent / "cases"
 
 
-def write_adc(folder, levels, first=5, gain=1.0, offset=0.0):
-    """An adc run: the first level through the start-up periods, then one level a period."""
+def write_adc(folder, levels, first=5, gain=1.0, offset=0.0, shift=0, first_valid=1, wrong=None, drop=None):
+    """An adc run: the first level through the start-up periods, then one level a period.
+
+    The controller's codes follow shift, first_valid and wrong as in
+    controller_waves. drop leaves one column out of the table.
+    """
     inputs = np.concatenate([np.full(first, levels[0]), levels])
-    time, clock, raw = pipeline_waves(inputs * gain + offset)
+    converted = inputs * gain + offset
+    time, clock, raw = pipeline_waves(converted)
+    code, valid = controller_waves(time, converted, shift=shift, first_valid=first_valid, wrong=wrong)
     vind = np.zeros_like(time)
     for n, level in enumerate(inputs):
         vind[time >= 10e-9 + n * 200e-9 - 50e-9] = level
-    names = ["time", "v(clk)", "vind"] + [f"v(raw{bit})" for bit in range(19)]
-    columns = [time, clock, vind] + [raw[bit] for bit in range(19)]
-    rows = np.column_stack(columns)
+    waves = {"time": time, "v(clk)": clock, "vind": vind}
+    waves.update({f"v(raw{bit})": raw[bit] for bit in range(19)})
+    waves.update({f"v(code{bit})": code[bit] for bit in range(10)})
+    waves["v(valid)"] = valid
+    waves.pop(drop, None)
     with open(folder / "adc.txt", "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, rows, fmt="%.6e")
+        handle.write(" ".join(waves) + "\n")
+        np.savetxt(handle, np.column_stack(list(waves.values())), fmt="%.6e")
     (folder / "supply.txt").write_text(
         f"qvdda -4e-9\nqsource -6.6667e-11\nwindow 4e-6\nfirst {first}\nlevels 16\nvdd 1.8\nvref 0.6\n")
 
@@ -48,8 +56,9 @@ def test_adc_figures(tmp_path, capsys):
     assert abs(float(printed["gain_error_pct"])) <= 0.1
     assert float(printed["power_mw"]) == pytest.approx(1.8 + 0.03)
     assert float(printed["margin_ns"]) == pytest.approx(98, abs=0.5)
+    assert printed["align_mismatch"] == "0"
     table = (tmp_path / "codes.txt").read_text().splitlines()
-    assert len(table) == 16 and table[0].split()[-1] == str(ideal_code(LEVELS[0]))
+    assert len(table) == 16 and table[0].split()[-3] == str(ideal_code(LEVELS[0]))
 
 
 def test_adc_gain_and_offset_against_ideal(tmp_path, capsys):
@@ -59,6 +68,33 @@ def test_adc_gain_and_offset_against_ideal(tmp_path, capsys):
     printed = figures(capsys)
     assert float(printed["gain_error_pct"]) == pytest.approx(2.0, abs=0.1)
     assert float(printed["offset_lsb"]) == pytest.approx(10.0, abs=0.5)
+
+
+def test_adc_codes_come_from_the_controller(tmp_path, capsys):
+    # one controller code 6 LSB high, in a level's sample
+    write_adc(tmp_path, LEVELS, wrong=(9, 6))
+    assert post.main(["adc", "--dir", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    assert 5.0 < float(printed["error_lsb"]) < 6.5
+    assert printed["align_mismatch"] == "1"
+
+
+def test_adc_stream_one_clock_late_fails(tmp_path, capsys):
+    # each level's code is its neighbour's, across the full scale
+    write_adc(tmp_path, LEVELS, shift=1)
+    assert post.main(["adc", "--dir", str(tmp_path)]) == 1
+    assert "fall" in capsys.readouterr().err
+
+
+def test_adc_invalid_level_code_fails(tmp_path):
+    write_adc(tmp_path, LEVELS, first_valid=6)
+    assert post.main(["adc", "--dir", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("column", ["v(code4)", "v(valid)"])
+def test_adc_missing_controller_column_fails(tmp_path, column):
+    write_adc(tmp_path, LEVELS, drop=column)
+    assert post.main(["adc", "--dir", str(tmp_path)]) == 1
 
 
 def test_adc_level_count_checked(tmp_path):
@@ -71,6 +107,55 @@ def test_adc_repeated_level_fails(tmp_path):
     levels[9] = levels[8]
     write_adc(tmp_path, levels)
     assert post.main(["adc", "--dir", str(tmp_path)]) == 1
+
+
+WAKE_INPUTS = [0.0, 0.0, 0.0, 0.40, 0.47] + [0.5] * 8
+
+
+def write_wake(folder, shift=0, first_valid=3, drop=None):
+    """A wake run: pd falls at 421 ns and the input settles from sample 5 on."""
+    time, clock, raw = pipeline_waves(WAKE_INPUTS)
+    code, valid = controller_waves(time, WAKE_INPUTS, shift=shift, first_valid=first_valid)
+    waves = {"time": time, "v(clk)": clock, "v(pd)": np.where(time < 421e-9, 1.8, 0.0)}
+    waves.update({f"v(raw{bit})": raw[bit] for bit in range(19)})
+    waves.update({f"v(code{bit})": code[bit] for bit in range(10)})
+    waves["v(valid)"] = valid
+    waves.pop(drop, None)
+    with open(folder / "wake.txt", "w") as handle:
+        handle.write(" ".join(waves) + "\n")
+        np.savetxt(handle, np.column_stack(list(waves.values())), fmt="%.6e")
+    (folder / "supply.txt").write_text("vdd 1.8\nperiod 2e-7\n")
+
+
+def test_wake_figures(tmp_path, capsys):
+    # sample 5 is the first settled one, ready at rising edge 11 (2.21 us),
+    # 8.9 clocks after release
+    write_wake(tmp_path)
+    assert post.main(["wake", "--dir", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    assert printed["clocks"] == "9"
+    assert printed["align_mismatch"] == "0"
+
+
+def test_wake_counts_valid_codes_only(tmp_path, capsys):
+    # with valid from sample 6, the first code the system sees is ready at edge 12
+    write_wake(tmp_path, first_valid=6)
+    assert post.main(["wake", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["clocks"] == "10"
+
+
+def test_wake_stream_one_clock_late(tmp_path, capsys):
+    write_wake(tmp_path, shift=1)
+    assert post.main(["wake", "--dir", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    # samples 4 and 5 carry the codes of 3 and 4, the settled ones agree
+    assert printed["clocks"] == "10"
+    assert printed["align_mismatch"] == "2"
+
+
+def test_wake_missing_valid_fails(tmp_path):
+    write_wake(tmp_path, drop="v(valid)")
+    assert post.main(["wake", "--dir", str(tmp_path)]) == 1
 
 
 def test_missing_table_fails(tmp_path):

@@ -9,6 +9,7 @@ from .waves import MeasurementError
 STAGES = 8
 FLASH_BITS = 3
 RAW_BITS = 2 * STAGES + FLASH_BITS
+CODE_BITS = 10
 MID_CODE = 510
 LATENCY = 6
 
@@ -95,6 +96,44 @@ def capture(time, clock, raw, vdd):
     codes = align(bits_rising, bits_falling)
     ready = np.array([rising[n + LATENCY] if n + LATENCY < len(rising) else np.nan for n in range(len(codes))])
     return codes, falling[: len(codes)], ready
+
+
+def controller_codes(time, clock, code, valid, vdd):
+    """Codes the controller put out, read at the falling edge after each rising edge.
+
+    code maps each bit number 0 to 9 to its wave and valid is the valid wave.
+    The code register loads at rising edges, so the code read after rising
+    edge k belongs to the sample taken in period k - LATENCY and is ready at
+    edge k, the edges being numbered as in capture. Returns (codes, valid
+    flags, sample numbers, ready instants) for every edge from k = LATENCY.
+    """
+    missing = [bit for bit in range(CODE_BITS) if bit not in code]
+    if missing:
+        raise MeasurementError(f"code bits {missing} are missing")
+    threshold = vdd / 2
+    rising = crossings(time, clock, threshold, +1)
+    falling = crossings(time, clock, threshold, -1)
+    rising, falling = capture_edges(rising, falling)
+    if len(rising) <= LATENCY:
+        raise MeasurementError("too few clock periods for one controller code")
+    read = falling[LATENCY:]
+    codes = sum(levels_at(time, code[bit], read, threshold) << bit for bit in range(CODE_BITS))
+    flags = levels_at(time, valid, read, threshold).astype(bool)
+    samples = np.arange(len(read))
+    return codes, flags, samples, rising[LATENCY:]
+
+
+def mismatches(codes, valid, samples, reference):
+    """Number of valid controller codes that differ from the reference code of the same sample.
+
+    reference holds the codes of samples 0, 1, 2 and on, as capture aligns
+    them. Codes of samples the reference does not reach are left out.
+    """
+    codes, samples = np.asarray(codes), np.asarray(samples)
+    compared = np.asarray(valid, dtype=bool) & (samples >= 0) & (samples < len(reference))
+    if not np.any(compared):
+        raise MeasurementError("no valid controller code has a sample to compare with")
+    return int(np.count_nonzero(codes[compared] != np.asarray(reference)[samples[compared]]))
 
 
 def smallest_margin(time, clock, raw, vdd, start=None):

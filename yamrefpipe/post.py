@@ -27,16 +27,27 @@ def raw_waves(table):
     return {bit: column(table, f"v(raw{bit})") for bit in range(capture.RAW_BITS)}
 
 
+def controller_codes(table, vdd):
+    """Codes, valid flags, sample numbers and ready instants of the controller in the loop."""
+    code = {bit: column(table, f"v(code{bit})") for bit in range(capture.CODE_BITS)}
+    return capture.controller_codes(column(table, "time"), column(table, "v(clk)"), code,
+                                    column(table, "v(valid)"), vdd)
+
+
 def adc(folder):
     table = read_table(folder / "adc.txt")
     scalars = read_scalars(folder / "supply.txt")
     time, clock = column(table, "time"), column(table, "v(clk)")
     vdd = scalars["vdd"]
-    codes, samples, _ = capture.capture(time, clock, raw_waves(table), vdd)
+    aligned, samples, _ = capture.capture(time, clock, raw_waves(table), vdd)
+    codes, valid, numbers, _ = controller_codes(table, vdd)
     first, count = int(scalars["first"]), int(scalars["levels"])
-    if len(codes) < first + count:
-        raise MeasurementError(f"{len(codes)} codes, but the levels need {first + count}")
+    if min(len(samples), len(codes)) < first + count:
+        raise MeasurementError(f"{min(len(samples), len(codes))} codes, but the levels need {first + count}")
     chosen = slice(first, first + count)
+    if not np.all(valid[chosen]):
+        raise MeasurementError(f"the controller's codes of samples {list(numbers[chosen][~valid[chosen]])} "
+                               "are not valid")
     levels = np.interp(samples[chosen], time, column(table, "vind"))
     chosen_codes = codes[chosen]
     if len(np.unique(np.round(levels / LEVEL_STEP))) != count:
@@ -45,7 +56,8 @@ def adc(folder):
     supply = power.supply_power_mw(scalars["qvdda"], scalars["window"], vdd)
     source = power.supply_power_mw(scalars["qsource"], scalars["window"], vdd)
     offset, gain_error = linearity.ideal_errors(levels, chosen_codes, scalars["vref"])
-    rows = [f"{level * 1e3:9.3f} mV  code {code:5d}" for level, code in zip(levels, chosen_codes)]
+    rows = [f"{level * 1e3:9.3f} mV  code {code:5d}  aligned {python:5d}"
+            for level, code, python in zip(levels, chosen_codes, aligned[chosen])]
     (folder / "codes.txt").write_text("\n".join(rows) + "\n")
     return {
         "error_lsb": linearity.best_fit_error(levels, chosen_codes),
@@ -53,6 +65,7 @@ def adc(folder):
         "gain_error_pct": gain_error,
         "power_mw": supply + source,
         "margin_ns": margin * 1e9,
+        "align_mismatch": capture.mismatches(codes, valid, numbers, aligned),
     }
 
 
@@ -64,15 +77,20 @@ def wake_bench(folder):
     releases = capture.crossings(time, column(table, "v(pd)"), vdd / 2, -1)
     if len(releases) != 1:
         raise MeasurementError(f"pd falls {len(releases)} times, not once")
-    codes, samples, ready = capture.capture(time, clock, raw_waves(table), vdd)
-    after = samples > releases[0]
+    aligned, _, _ = capture.capture(time, clock, raw_waves(table), vdd)
+    codes, valid, numbers, ready = controller_codes(table, vdd)
+    after = valid & (ready > releases[0])
     for code, when in zip(codes[after], ready[after]):
         print(f"* code {code:5d} ready at {when * 1e9:9.1f} ns")
     clocks = wake.wake_clocks(codes[after], ready[after], releases[0], scalars["period"])
     after_release = time > releases[0]
     margin = capture.smallest_margin(time[after_release], clock[after_release],
                                      {bit: wave[after_release] for bit, wave in raw_waves(table).items()}, vdd)
-    return {"clocks": clocks, "margin_ns": margin * 1e9}
+    return {
+        "clocks": clocks,
+        "margin_ns": margin * 1e9,
+        "align_mismatch": capture.mismatches(codes, valid, numbers, aligned),
+    }
 
 
 def sample_residues(table, vdd, before):
