@@ -14,10 +14,11 @@ yamrefpipe powerdown: supply and bias-source current in power-down
 * Power-down held, input at mid-scale
 * ----------------------------------------------------------------------------
 
-vpd  pdd  0 {vdd}
-vpdb pdbd 0 0
-vinp inpd 0 0.9
-vinn innd 0 0.9
+vpd   pdd   0 {vdd}
+vpdb  pdbd  0 0
+vload loadd 0 0
+vinp  inpd  0 0.9
+vinn  innd  0 0.9
 
 * ----------------------------------------------------------------------------
 * Run
@@ -30,6 +31,15 @@ vinn innd 0 0.9
 .save v(vdda) v(ibias) i(vvdda) i(vsource)
 
 .control
+* d_cosim opens ctrl.vvp only when the run starts, so it is built here into
+* the run folder. A missing image hangs the run instead of failing it, so a
+* failed build stops ngspice.
+set built = `iverilog -g2012 -o ctrl.vvp -s yamrefpipe_ctrl_loop $ROOT/rtl/yamrefpipe_ctrl.sv $ROOT/benches/ctrl_loop.sv 2>ctrl_build.log && echo yes || echo no`
+if $built eq no
+  echo "the controller did not build, see ctrl_build.log"
+  quit 1
+end
+
 run
 * analysis and expansion times stay in the log
 rusage all
