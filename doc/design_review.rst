@@ -46,7 +46,8 @@ built yet name that part, and the part stands in ``signoff/pending``.
        the smallest margin (rows ``capture_margin`` and
        ``wake_capture_margin``). The RTL runs in both benches through
        d_cosim at every corner and forms the codes, two of the adc levels
-       put stage 2's input within 1 mV of a threshold, and the Python
+       put stage 2's input within 1 mV of a nominal threshold (offsets
+       and gain errors not included), and the Python
        alignment is printed as ``align_mismatch``. The flow's constraints
        hold both edges (rows ``flow_slack_slow`` and ``flow_slack_fast``).
    * - DR3
@@ -221,7 +222,9 @@ the run that covers it.
      - One clock a DC level, five residue levels a comparator segment,
        the trim codes in their own bench driven by altered sources in one
        load, tight reltol only in the residue, dacstep and trimspan
-       benches, both configurations run side by side.
+       benches, both configurations run side by side. The untrimmed
+       DAC-step rows read the model bench's seeded runs, so the dacstep
+       bench runs no seeds.
      - The README's time table.
    * - R3.5
      - With the residue row moved to the drawn block, the residue bench

@@ -345,10 +345,11 @@ is named.
 5.1 Calibration that stops at a rail in half the seeds (open).
    The model bench's block runs put a calibrated stage's reference domain
    up to 7.4% from the back-end domain (seed 2 at tt), while the trim span
-   is about 3.8% each way at tt. In 4 of the 8 seeds at tt a trim code
-   stops at 0 or 127, and the model gives 47.3 dB and 2.98 LSB at the
-   worst seed (model bench, tt, block runs with mdac1 extracted). The
-   cause is failure 3.11. A doubled span met the rows at every tt seed in
+   is about 3.8% each way at tt. In 4 of the 8 seeds at tt and ss_cold,
+   and 2 at ff_hot, a trim code stops at 0 or 127, and the model gives
+   45.4 dB and 3.74 LSB at the worst seed (model bench of the clean-clone
+   CI run, ss_cold seed 2, block runs with mdac1 extracted). The cause is
+   failure 3.11. A doubled span met the rows at every tt seed in
    the model, but the sense side of the refbuf servo, biased at 3 uA, can
    take no more trim current without being biased again. The three
    attempts are in ``signoff/attempts/calibration_range-1.txt`` to
@@ -383,3 +384,12 @@ is named.
    taken from the capacitor deck. The real load lies between the two, so
    the back-end settling term (0.011% at tt, 0.045% at ss_cold) is a lower
    bound.
+
+5.6 Power-down bench hung on a missing controller image.
+   The powerdown deck includes the converter fixture, which now holds the
+   controller through d_cosim, but it did not build the controller's
+   Icarus image, and d_cosim waits without end for an image it cannot
+   open. In the clean-clone CI run the bench ran 10 minutes without
+   progress and was stopped. The deck now builds the image before its run
+   and stops when the build fails, as the adc and wake decks do, and read
+   0.34 uA at ff_hot (powerdown bench, run on its own).

@@ -48,17 +48,16 @@ def residue_plot(run, out):
     blocks = run["blocks"]
     vin, decision = np.asarray(blocks["res1_vin"]), np.asarray(blocks["res1_d"]).round().astype(int)
     vout = np.asarray(blocks["res1_vout"])
-    slope = model.segment_slope(vin, decision, vout)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], 4.4), sharex=True)
     for d in sorted(set(decision.tolist())):
         chosen = decision == d
-        offset = np.mean(vout[chosen] - slope * vin[chosen])
+        line = np.polyval(np.polyfit(vin[chosen], vout[chosen], 1), vin[chosen])
         upper.plot(vin[chosen], vout[chosen], "o-", label=f"D = {d:+d}")
-        lower.plot(vin[chosen], 1e3 * (vout[chosen] - slope * vin[chosen] - offset), "o-")
+        lower.plot(vin[chosen], 1e3 * (vout[chosen] - line), "o-")
     upper.set_ylabel("residue (V)")
     upper.legend(fontsize=8)
     upper.set_title(f"Stage-1 residue, extracted mdac1 ({label(blocks)})", fontsize=9)
-    lower.set_ylabel("from line (mV)")
+    lower.set_ylabel("from segment line (mV)")
     lower.set_xlabel("differential input (V)")
     figure.tight_layout()
     figure.savefig(out / "residue.png", dpi=DPI)
