@@ -169,6 +169,17 @@ def is_mosfet(leaf):
     return leaf.kind == "x" and re.match(r"sky130_fd_pr__[np]fet", leaf.model or "") is not None
 
 
+def channels_of(leaves):
+    """Nets joined by a MOSFET channel, net -> set of nets."""
+    channels = {}
+    for leaf in leaves:
+        if is_mosfet(leaf):
+            drain, _, source, _ = leaf.nets
+            channels.setdefault(drain, set()).add(source)
+            channels.setdefault(source, set()).add(drain)
+    return channels
+
+
 def summing_network(subckts, cell):
     """MIM capacitors, parasitic capacitors and input devices on the summing nodes.
 
@@ -178,12 +189,7 @@ def summing_network(subckts, cell):
     capacitor. The parasitic capacitors come from the netlist's C elements.
     """
     leaves = list(flatten(subckts, cell))
-    channels = {}
-    for leaf in leaves:
-        if is_mosfet(leaf):
-            drain, _, source, _ = leaf.nets
-            channels.setdefault(drain, set()).add(source)
-            channels.setdefault(source, set()).add(drain)
+    channels = channels_of(leaves)
 
     mims, plates = [], {}
     for leaf in leaves:
@@ -379,12 +385,7 @@ def bootstrap_helpers(subckts, network, cell="mdac1"):
     input (the boost device).
     """
     leaves = list(flatten(subckts, cell))
-    channels = {}
-    for leaf in leaves:
-        if is_mosfet(leaf):
-            drain, _, source, _ = leaf.nets
-            channels.setdefault(drain, set()).add(source)
-            channels.setdefault(source, set()).add(drain)
+    channels = channels_of(leaves)
     lines = []
     for leaf in leaves:
         if leaf.kind != "x" or leaf.model != MIM or set(leaf.nets) & set(SUMMING):

@@ -38,6 +38,11 @@ def stage_bits(stage):
     return 20 - 2 * stage, 19 - 2 * stage
 
 
+def clock_edges(time, clock, threshold):
+    """Each rising edge of the clock and the falling edge that follows it."""
+    return capture_edges(crossings(time, clock, threshold, +1), crossings(time, clock, threshold, -1))
+
+
 def capture_edges(rising, falling):
     """Each rising edge paired with the falling edge that follows it."""
     pairs = [(r, falling[falling > r][0]) for r in rising if np.any(falling > r)]
@@ -88,9 +93,7 @@ def capture(time, clock, raw, vdd):
     if missing:
         raise MeasurementError(f"raw bits {missing} are missing")
     threshold = vdd / 2
-    rising = crossings(time, clock, threshold, +1)
-    falling = crossings(time, clock, threshold, -1)
-    rising, falling = capture_edges(rising, falling)
+    rising, falling = clock_edges(time, clock, threshold)
     bits_rising = [levels_at(time, raw[bit], rising, threshold) for bit in range(RAW_BITS)]
     bits_falling = [levels_at(time, raw[bit], falling, threshold) for bit in range(RAW_BITS)]
     codes = align(bits_rising, bits_falling)
@@ -111,9 +114,7 @@ def controller_codes(time, clock, code, valid, vdd):
     if missing:
         raise MeasurementError(f"code bits {missing} are missing")
     threshold = vdd / 2
-    rising = crossings(time, clock, threshold, +1)
-    falling = crossings(time, clock, threshold, -1)
-    rising, falling = capture_edges(rising, falling)
+    rising, falling = clock_edges(time, clock, threshold)
     if len(rising) <= LATENCY:
         raise MeasurementError("too few clock periods for one controller code")
     read = falling[LATENCY:]

@@ -28,9 +28,7 @@ def captured_decisions(folder):
     table = read_table(Path(folder) / "adc.txt")
     vdd = read_scalars(Path(folder) / "supply.txt")["vdd"]
     time, clock = column(table, "time"), column(table, "v(clk)")
-    rising = capture.crossings(time, clock, vdd / 2, +1)
-    falling = capture.crossings(time, clock, vdd / 2, -1)
-    rising, falling = capture.capture_edges(rising, falling)
+    rising, falling = capture.clock_edges(time, clock, vdd / 2)
     bits = np.zeros((len(rising), capture.RAW_BITS), dtype=int)
     for bit, wave in raw_waves(table).items():
         stage = capture.STAGES + 1 if bit < capture.FLASH_BITS else (20 - bit) // 2
