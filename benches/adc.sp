@@ -75,6 +75,11 @@ if $built eq no
   quit 1
 end
 
+* ngspice lowers trtol to 1 in a deck with XSPICE devices. The run keeps
+* the default of 7, under which gear integration was checked against a
+* reltol 1e-4 reference (failure 4.6).
+set xtrtol=7
+
 run
 * analysis and expansion times stay in the log
 rusage all

@@ -40,6 +40,10 @@ if $built eq no
   quit 1
 end
 
+* ngspice lowers trtol to 1 in a deck with XSPICE devices. The run keeps
+* the default of 7, as the other whole-converter decks do.
+set xtrtol=7
+
 run
 * analysis and expansion times stay in the log
 rusage all

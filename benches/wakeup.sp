@@ -29,7 +29,10 @@ vinn innd 0 {0.9 - 0.54/2}
 * can resolve the wrong way far from its threshold. With it no decision of
 * a converted level differs from a reference run at reltol 1e-4 (ff_hot).
 .option klu method=gear
-.tran 0.25n 6.6u 0 2n
+
+* The run ends 26 clocks after release, which holds the 20-clock limit and
+* the five codes that set the final value.
+.tran 0.25n 5.6u 0 2n
 .save v(clk) v(pd) v(vdda)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8) v(raw9)
 + v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17) v(raw18)
@@ -48,10 +51,15 @@ if $built eq no
   quit 1
 end
 
+* ngspice lowers trtol to 1 in a deck with XSPICE devices. The run keeps
+* the default of 7, under which gear integration was checked against a
+* reltol 1e-4 reference (failure 4.6).
+set xtrtol=7
+
 run
 * analysis and expansion times stay in the log
 rusage all
-meas tran vddmean avg v(vdda) from=0 to=6.6u
+meas tran vddmean avg v(vdda) from=0 to=5.6u
 echo "vdd $&vddmean" > supply.txt
 echo "period 200e-9" >> supply.txt
 linearize v(clk) v(pd) v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)

@@ -393,3 +393,20 @@ is named.
    progress and was stopped. The deck now builds the image before its run
    and stops when the build fails, as the adc and wake decks do, and read
    0.34 uA at ff_hot (powerdown bench, run on its own).
+
+5.7 Whole-converter runs slowed by the controller's XSPICE devices.
+   With the controller in the loop through d_cosim, the adc bench took
+   28580 timepoints at tt against 12640 before, and the adc and wake
+   benches 1.4 to 1.6 times the CPU time. ngspice lowers trtol from 7 to 1
+   in any deck that holds an XSPICE device and ignores a trtol option
+   there. A small RC deck with one d_pullup added showed the same rise,
+   and no trtol value changed its step count. The whole-converter decks
+   now set xtrtol=7, the truncation tolerance under which gear integration
+   was checked against the reltol 1e-4 reference (failure 4.6). At tt the
+   adc bench then took 13202 timepoints and 21.0 CPU-minutes, and its
+   sixteen codes and error_lsb (0.75 LSB) equal those of the run at
+   trtol 1; three raw decisions of the redundant stage bits at edges 10
+   and 11 differ, which no code shows (``yamrefpipe.compare``, schematic
+   with mdac1 extracted). The wake bench took 12392 timepoints and 18.8
+   CPU-minutes and read 12 clocks, as before. The wake run also ends 1 us
+   earlier, 26 clocks after release.
