@@ -125,23 +125,23 @@ XTC     rep_c    sense_c  vssa   sky130_fd_pr__res_high_po w=1 l=2 ; 1 k, opened
 XB5     ncas     pbias    vdda     vdda   sky130_fd_pr__pfet_01v8     w=12   l=1    ad=3.48  as=3.48  pd=24.58 ps=24.58 ; 3 uA for the cascode bias
 XB6     ncas     ncas     vssa     vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; VGS near 1.0 V, leaves 0.3 V under the cascodes
 
-XSp1    sa_p     sense_p  src_p    vssa   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  ; gm/ID 8, 3 uA, gm 24 uS, CM 1.2 V
-XSp2    sb_p     refp_in  tail_p   vssa   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  ; matched pair
-XSp3    src_p    bias     vssa     vssa   sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58 ; 3 uA a side, VDS 0.1 V enough
-XSp3b   tail_p   bias     vssa     vssa   sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58 ; 3 uA
+XSp1    sa_p     sense_p  src_p    vssa   sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58  ; long for a high VGS, saturated at ss_cold and full trim, 2.4 to 6 uA
+XSp2    sb_p     refp_in  tail_p   vssa   sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58  ; matched pair
+XSp3    src_p    bias     vssa     vssa   sky130_fd_pr__nfet_01v8     w=12   l=2    ad=3.48  as=3.48  pd=24.58 ps=24.58 ; 6 uA a side, leaves 2.4 uA in the pair at full trim
+XSp3b   tail_p   bias     vssa     vssa   sky130_fd_pr__nfet_01v8     w=12   l=2    ad=3.48  as=3.48  pd=24.58 ps=24.58 ; 6 uA
 XRSp    src_p    tail_p   vssa   sky130_fd_pr__res_high_po w=1 l=44.1 ; 14.7 k, offset R It/2 sets the trim step
 XTp0    trimp    trimp    vdda     vdda   sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=7 ; trim current diode, up to 12.7 uA
-XTp1    src_p    trimp    vdda     vdda   sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=2 ; two sevenths of the trim current into the sense side, 2.4% span at ss 0 C low R
-XSp4    sa_p     sa_p     vdda     vdda   sky130_fd_pr__pfet_01v8     w=7    l=2    ad=2.03  as=2.03  pd=14.58 ps=14.58 ; load diode, gm/ID 11, 3 uA
-XSp5    sb_p     sb_p     vdda     vdda   sky130_fd_pr__pfet_01v8     w=7    l=2    ad=2.03  as=2.03  pd=14.58 ps=14.58 ; load diode
-XSp6    ma_p     sa_p     vdda     vdda   sky130_fd_pr__pfet_01v8     w=7    l=2    ad=2.03  as=2.03  pd=14.58 ps=14.58 ; 1:1 mirror
+XTp1    src_p    trimp    vdda     vdda   sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=4 ; four sevenths of the trim current into the sense side, 6.5% span at ss_cold
+XSp4    sa_p     sa_p     vdda     vdda   sky130_fd_pr__pfet_01v8     w=28   l=2    ad=8.12  as=8.12  pd=56.58 ps=56.58 ; load diode, wide for a low VSG, 2.4 to 6 uA
+XSp5    sb_p     sb_p     vdda     vdda   sky130_fd_pr__pfet_01v8     w=28   l=2    ad=8.12  as=8.12  pd=56.58 ps=56.58 ; load diode
+XSp6    ma_p     sa_p     vdda     vdda   sky130_fd_pr__pfet_01v8     w=14   l=2    ad=4.06  as=4.06  pd=28.58 ps=28.58 ; 2:1 mirror, output branch at half the pair current
 XSp7    ma_p     ncas     mc_p     vssa   sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  ; mirror cascode
 XSp8    mc_p     ma_p     vssa     vssa   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; mirror input, 3 uA
 XSpc    gate_p   ncas     so_p     vssa   sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  ; output cascode, gain above 300
 XSps    so_p     ma_p     vssa     vssa   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; output sink
-XSp9    gate_p   sb_p     vdda     vdda   sky130_fd_pr__pfet_01v8     w=7    l=2    ad=2.03  as=2.03  pd=14.58 ps=14.58 ; output source, long for gain
+XSp9    gate_p   sb_p     vdda     vdda   sky130_fd_pr__pfet_01v8     w=14   l=2    ad=4.06  as=4.06  pd=28.58 ps=28.58 ; output source, 2:1 from the load, long for gain
 XSp10   gate_p   pd       vssa     vssa   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; gate near its wake value in pd
-XCSp    gate_p   vssa     sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 m=1 ; 1.2 pF, servo crossover below the replica bandwidth
+XCSp    gate_p   vssa     sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 ; 0.8 pF, servo crossover below the replica bandwidth, sized with the 2:1 mirror for a 0.6 us wake
 
 XSc1    sa_c     sense_c  tail_c   vssa   sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  ; lvt for tail headroom at 0.9 V, 3 uA
 XSc2    sb_c     cm_in    tail_c   vssa   sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  ; matched pair
@@ -157,23 +157,23 @@ XSc9    gate_c   sb_c     vdda     vdda   sky130_fd_pr__pfet_01v8     w=7    l=2
 XSc10   gate_c   pdb      vdda     vdda   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; follower off in pd
 XCSc    gate_c   vssa     sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 m=2 ; 3.2 pF, vcm needs no fast wake
 
-XSn1    sa_n     refn_in  tail_n   vdda   sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  ; lvt for tail headroom at 0.6 V, 3 uA
-XSn2    sb_n     sense_n  src_n    vdda   sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  ; matched pair
+XSn1    sa_n     refn_in  tail_n   vdda   sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58 ; lvt and wide for tail and trim headroom at 0.6 V, 3 to 6.6 uA
+XSn2    sb_n     sense_n  src_n    vdda   sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58 ; matched pair
 XSn3    tail_n   pbias    vdda     vdda   sky130_fd_pr__pfet_01v8     w=12   l=1    ad=3.48  as=3.48  pd=24.58 ps=24.58 ; 3 uA a side, 0.6 x PMOS diode
 XSn3b   src_n    pbias    vdda     vdda   sky130_fd_pr__pfet_01v8     w=12   l=1    ad=3.48  as=3.48  pd=24.58 ps=24.58 ; 3 uA
 XRSn    tail_n   src_n    vssa   sky130_fd_pr__res_high_po w=1 l=44.1 ; 14.7 k, offset R It/2 sets the trim step
 XTn0    trimn    trimn    vdda     vdda   sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=7 ; trim current diode, up to 12.7 uA
-XTn1    src_n    trimn    vdda     vdda   sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=2 ; two sevenths of the trim current into the sense side, 2.4% span at ss 0 C low R
-XSn4    sa_n     ncas     la_n     vssa   sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  ; load cascode
-XSn5    la_n     sa_n     vssa     vssa   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; load diode, 3 uA
-XSn6    sb_n     sb_n     vssa     vssa   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; load diode
+XTn1    src_n    trimn    vdda     vdda   sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=4 ; four sevenths of the trim current into the sense side, 6.5% span at ss_cold
+XSn4    sa_n     ncas     la_n     vssa   sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  ; load cascode, twice the output cascode
+XSn5    la_n     sa_n     vssa     vssa   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  ; load diode, 3 to 6.6 uA
+XSn6    sb_n     sb_n     vssa     vssa   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  ; load diode
 XSnc    gate_n   ncas     so_n     vssa   sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  ; output cascode, gain above 300
-XSns    so_n     sa_n     vssa     vssa   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; output sink
-XSn7    mb_n     sb_n     vssa     vssa   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 1:1 mirror
+XSns    so_n     sa_n     vssa     vssa   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; output sink, 2:1 from the load, holds the servo crossover
+XSn7    mb_n     sb_n     vssa     vssa   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 2:1 mirror, output branch at half the pair current
 XSn8    mb_n     mb_n     vdda     vdda   sky130_fd_pr__pfet_01v8     w=7    l=2    ad=2.03  as=2.03  pd=14.58 ps=14.58 ; mirror diode
 XSn9    gate_n   mb_n     vdda     vdda   sky130_fd_pr__pfet_01v8     w=7    l=2    ad=2.03  as=2.03  pd=14.58 ps=14.58 ; output source
 XSn10   gate_n   pdb      vdda     vdda   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; gate near its wake value in pd
-XCSn    gate_n   vssa     sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 m=1 ; 1.2 pF
+XCSn    gate_n   vssa     sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 ; 0.8 pF, as XCSp
 
 cw_gate_p gate_p vssa 20f ; wire
 cw_gate_n gate_n vssa 20f ; wire

@@ -350,10 +350,23 @@ is named.
    45.4 dB and 3.74 LSB at the worst seed (model bench of the clean-clone
    CI run, ss_cold seed 2, block runs with mdac1 extracted). The cause is
    failure 3.11. A doubled span met the rows at every tt seed in
-   the model, but the sense side of the refbuf servo, biased at 3 uA, can
-   take no more trim current without being biased again. The three
-   attempts are in ``signoff/attempts/calibration_range-1.txt`` to
-   ``-3.txt``.
+   the model on edited tables.
+
+   The sense side of each refbuf servo was then biased again to take four
+   sevenths of the trim current instead of two. The refp sense sources
+   carry 6 uA, the pairs and loads were resized for the larger current and
+   source offset, 2:1 mirrors hold the servo output branches at their
+   former currents, and the servo capacitors are 0.8 pF. The span doubled
+   to 7.8% at tt, 6.5% at ss_cold and 9.1% at ff_hot, and the loops keep at
+   least 66.7 degrees at codes 0, 64 and 127 (trimspan and scratch copies
+   of the refbuf bench, schematic). The model bench met the three rows at
+   every seed at tt (58.7 dB, 0.54 LSB and 4952 conversions at the worst)
+   and ff_hot (58.9 dB, 0.75 LSB and 4490 conversions), and in 6 of 8 seeds
+   at ss_cold. Seeds 2 and 6 at ss_cold still stop at code 0 and read 52.0
+   dB and 1.73 LSB at the worst, because the untrimmed stage-2 step of seed
+   2 lies 7.8% from its weight against 6.6% of span (model bench, block
+   runs with mdac1 extracted). The four attempts are in
+   ``signoff/attempts/calibration_range-1.txt`` to ``-4.txt``.
 
 5.2 INL read on over-range codes.
    The model's INL first counted every transition of a ramp to 1.01 of
