@@ -252,7 +252,9 @@ is named.
    crossing run). The sense side of each servo now takes two sevenths of
    the trim current instead of a fifth. The spans read 3.80% at tt and
    2.34% at that crossing (trimspan, tt and ss_cold_lowrc), and a step now
-   moves the reference by about 0.06%.
+   moves the reference by about 0.06%. The sense side later took four
+   sevenths, which doubled the span (failure 5.1). The crossing was not
+   run again after that change.
 
 4. Testbenches
 --------------
