@@ -420,8 +420,16 @@ is named.
    was checked against the reltol 1e-4 reference (failure 4.6). At tt the
    adc bench then took 13202 timepoints and 21.0 CPU-minutes, and its
    sixteen codes and error_lsb (0.75 LSB) equal those of the run at
-   trtol 1; three raw decisions of the redundant stage bits at edges 10
-   and 11 differ, which no code shows (``yamrefpipe.compare``, schematic
-   with mdac1 extracted). The wake bench took 12392 timepoints and 18.8
+   trtol 1. Three raw decisions at edges 10 and 11 differ, which the
+   redundancy absorbs (``yamrefpipe.compare``, schematic with mdac1
+   extracted). At ff_hot a reference run at reltol 1e-4 (30128
+   timepoints) gave the same sixteen codes and error_lsb (0.79 LSB) as
+   the runs at trtol 7 (12833 timepoints) and trtol 1 (26495 timepoints).
+   The trtol-1 run matched every raw decision of the reference, while the
+   trtol-7 run differs in three back-end decisions at edge 21 (stages 7
+   and 8), on residues that the near-threshold levels put close to a
+   comparator threshold. So the adc bench at trtol 7 no longer meets the
+   stricter test of failure 4.6 (no differing decision), only the test
+   that every code agrees. The wake bench took 12392 timepoints and 18.8
    CPU-minutes and read 12 clocks, as before. The wake run also ends 1 us
    earlier, 26 clocks after release.
