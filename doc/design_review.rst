@@ -286,5 +286,8 @@ the run that covers it.
      - The adc bench alternates low and high levels, one a clock. Gear
        integration was chosen as the cheapest setting under which no
        decision of a converted level differs from a run at reltol 1e-4
-       (ff_hot, failure 4.6).
+       (ff_hot, failure 4.6). With the controller's XSPICE devices in the
+       deck, ngspice lowers trtol to 1, and the decks set it back to 7.
+       There the codes still equal the reference's, but three back-end
+       decisions differ at ff_hot (failure 5.7).
      - adc and wake benches at every corner.

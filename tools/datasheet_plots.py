@@ -6,8 +6,8 @@
 
 Generates doc/residue.png, doc/inl.png, doc/spectrum.png and
 doc/convergence.png from the block tables (blocks.txt) that the model
-bench's runs left under RUNS (default build/signoff/yamrefpipe). The
-residue plot uses the nominal tt run's extracted stage-1 transient; the
+bench's runs left under RUNS (default build/signoff/yamrefpipe/spec, which
+leaves out the planted-fault runs beside it). The residue plot uses the nominal tt run's extracted stage-1 transient; the
 others use the corner and seed with the lowest SNDR after calibration.
 """
 
@@ -116,7 +116,7 @@ def convergence_plot(run, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("runs", nargs="?", type=Path, default=Path("build/signoff/yamrefpipe"))
+    parser.add_argument("runs", nargs="?", type=Path, default=Path("build/signoff/yamrefpipe/spec"))
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
     paths = sorted(args.runs.rglob("blocks.txt"))
