@@ -51,8 +51,9 @@ vinn innd 0 pwl(
 * ----------------------------------------------------------------------------
 
 * Gear integration, because at the default trapezoidal rule a StrongARM
-* can resolve the wrong way far from its threshold. With it no decision of
-* a converted level differs from a reference run at reltol 1e-4 (ff_hot).
+* can resolve the wrong way far from its threshold. With it the codes of
+* the converted levels equal those of a reference run at reltol 1e-4
+* (ff_hot, failures 4.6 and 5.7).
 .option klu method=gear
 
 * The controller's code of the last level is read at the falling edge at 5.31 us

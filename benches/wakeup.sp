@@ -26,8 +26,9 @@ vinn innd 0 {0.9 - 0.54/2}
 * ----------------------------------------------------------------------------
 
 * Gear integration, because at the default trapezoidal rule a StrongARM
-* can resolve the wrong way far from its threshold. With it no decision of
-* a converted level differs from a reference run at reltol 1e-4 (ff_hot).
+* can resolve the wrong way far from its threshold. With it the codes of
+* the converted levels equal those of a reference run at reltol 1e-4
+* (ff_hot, failures 4.6 and 5.7).
 .option klu method=gear
 
 * The run ends 26 clocks after release, which holds the 20-clock limit and

@@ -7,8 +7,9 @@
 Generates doc/residue.png, doc/inl.png, doc/spectrum.png and
 doc/convergence.png from the block tables (blocks.txt) that the model
 bench's runs left under RUNS (default build/signoff/yamrefpipe/spec, which
-leaves out the planted-fault runs beside it). The residue plot uses the nominal tt run's extracted stage-1 transient; the
-others use the corner and seed with the lowest SNDR after calibration.
+leaves out the planted-fault runs beside it). The residue plot uses the
+nominal tt run's extracted stage-1 transient; the others use the corner
+and seed with the lowest SNDR after calibration.
 """
 
 import argparse
