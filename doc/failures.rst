@@ -433,3 +433,11 @@ is named.
    that every code agrees. The wake bench took 12392 timepoints and 18.8
    CPU-minutes and read 12 clocks, as before. The wake run also ends 1 us
    earlier, 26 clocks after release.
+
+   Runs: the adc and wake figures at tt and ff_hot come from
+   ``signoff sim signoff/yamrefpipe.toml adc --corner tt`` (and
+   ``--corner ff_hot``, and ``wake --corner tt``) before the refbuf change
+   of failure 5.1. The trtol-1 and reltol 1e-4 runs are copies of those
+   run decks with only that setting changed, run through ngspice on one
+   core each. The 28580 and 12640 timepoints and the 1.4 to 1.6 times come
+   from the clean-clone CI run of db3b8f4 and the run before d_cosim.
