@@ -139,12 +139,12 @@ cload2n o2n 0 300f
 
 * ports and inner nets of the six switches
 .save v(inp) v(inn) v(pd) v(vdda) v(xmdac1.samp) v(xmdac1.sampb) v(xmdac1.c1ap) v(xmdac1.c1bp) v(xmdac1.c2p) v(xmdac1.c1an) v(xmdac1.c1bn) v(xmdac1.c2n)
-.save v(xmdac1.xbc1ap.gate) v(xmdac1.xbc1ap.top) v(xmdac1.xbc1ap.bot) v(xmdac1.xbc1ap.ctl) v(xmdac1.xbc1ap.gatec) v(xmdac1.xbc1ap.on) v(xmdac1.xbc1ap.off) v(xmdac1.xbc1ap.ctlc)
-.save v(xmdac1.xbc1bp.gate) v(xmdac1.xbc1bp.top) v(xmdac1.xbc1bp.bot) v(xmdac1.xbc1bp.ctl) v(xmdac1.xbc1bp.gatec) v(xmdac1.xbc1bp.on) v(xmdac1.xbc1bp.off) v(xmdac1.xbc1bp.ctlc)
-.save v(xmdac1.xbc2p.gate) v(xmdac1.xbc2p.top) v(xmdac1.xbc2p.bot) v(xmdac1.xbc2p.ctl) v(xmdac1.xbc2p.gatec) v(xmdac1.xbc2p.on) v(xmdac1.xbc2p.off) v(xmdac1.xbc2p.ctlc)
-.save v(xmdac1.xbc1an.gate) v(xmdac1.xbc1an.top) v(xmdac1.xbc1an.bot) v(xmdac1.xbc1an.ctl) v(xmdac1.xbc1an.gatec) v(xmdac1.xbc1an.on) v(xmdac1.xbc1an.off) v(xmdac1.xbc1an.ctlc)
-.save v(xmdac1.xbc1bn.gate) v(xmdac1.xbc1bn.top) v(xmdac1.xbc1bn.bot) v(xmdac1.xbc1bn.ctl) v(xmdac1.xbc1bn.gatec) v(xmdac1.xbc1bn.on) v(xmdac1.xbc1bn.off) v(xmdac1.xbc1bn.ctlc)
-.save v(xmdac1.xbc2n.gate) v(xmdac1.xbc2n.top) v(xmdac1.xbc2n.bot) v(xmdac1.xbc2n.ctl) v(xmdac1.xbc2n.gatec) v(xmdac1.xbc2n.on) v(xmdac1.xbc2n.off) v(xmdac1.xbc2n.ctlc)
+.save v(xmdac1.xbc1ap.gate) v(xmdac1.xbc1ap.top) v(xmdac1.xbc1ap.bot) v(xmdac1.xbc1ap.ctl) v(xmdac1.xbc1ap.gatec) v(xmdac1.xbc1ap.on) v(xmdac1.xbc1ap.off) v(xmdac1.xbc1ap.boff) v(xmdac1.xbc1ap.ctlc)
+.save v(xmdac1.xbc1bp.gate) v(xmdac1.xbc1bp.top) v(xmdac1.xbc1bp.bot) v(xmdac1.xbc1bp.ctl) v(xmdac1.xbc1bp.gatec) v(xmdac1.xbc1bp.on) v(xmdac1.xbc1bp.off) v(xmdac1.xbc1bp.boff) v(xmdac1.xbc1bp.ctlc)
+.save v(xmdac1.xbc2p.gate) v(xmdac1.xbc2p.top) v(xmdac1.xbc2p.bot) v(xmdac1.xbc2p.ctl) v(xmdac1.xbc2p.gatec) v(xmdac1.xbc2p.on) v(xmdac1.xbc2p.off) v(xmdac1.xbc2p.boff) v(xmdac1.xbc2p.ctlc)
+.save v(xmdac1.xbc1an.gate) v(xmdac1.xbc1an.top) v(xmdac1.xbc1an.bot) v(xmdac1.xbc1an.ctl) v(xmdac1.xbc1an.gatec) v(xmdac1.xbc1an.on) v(xmdac1.xbc1an.off) v(xmdac1.xbc1an.boff) v(xmdac1.xbc1an.ctlc)
+.save v(xmdac1.xbc1bn.gate) v(xmdac1.xbc1bn.top) v(xmdac1.xbc1bn.bot) v(xmdac1.xbc1bn.ctl) v(xmdac1.xbc1bn.gatec) v(xmdac1.xbc1bn.on) v(xmdac1.xbc1bn.off) v(xmdac1.xbc1bn.boff) v(xmdac1.xbc1bn.ctlc)
+.save v(xmdac1.xbc2n.gate) v(xmdac1.xbc2n.top) v(xmdac1.xbc2n.bot) v(xmdac1.xbc2n.ctl) v(xmdac1.xbc2n.gatec) v(xmdac1.xbc2n.on) v(xmdac1.xbc2n.off) v(xmdac1.xbc2n.boff) v(xmdac1.xbc2n.ctlc)
 
 .control
 set wr_singlescale
@@ -152,12 +152,12 @@ set wr_vecnames
 run
 rusage all
 wrdata nodes.txt v(inp) v(inn) v(pd) v(vdda) v(xmdac1.samp) v(xmdac1.sampb) v(xmdac1.c1ap) v(xmdac1.c1bp) v(xmdac1.c2p) v(xmdac1.c1an) v(xmdac1.c1bn) v(xmdac1.c2n)
-wrdata nodes_xbc1ap.txt v(xmdac1.xbc1ap.gate) v(xmdac1.xbc1ap.top) v(xmdac1.xbc1ap.bot) v(xmdac1.xbc1ap.ctl) v(xmdac1.xbc1ap.gatec) v(xmdac1.xbc1ap.on) v(xmdac1.xbc1ap.off) v(xmdac1.xbc1ap.ctlc)
-wrdata nodes_xbc1bp.txt v(xmdac1.xbc1bp.gate) v(xmdac1.xbc1bp.top) v(xmdac1.xbc1bp.bot) v(xmdac1.xbc1bp.ctl) v(xmdac1.xbc1bp.gatec) v(xmdac1.xbc1bp.on) v(xmdac1.xbc1bp.off) v(xmdac1.xbc1bp.ctlc)
-wrdata nodes_xbc2p.txt v(xmdac1.xbc2p.gate) v(xmdac1.xbc2p.top) v(xmdac1.xbc2p.bot) v(xmdac1.xbc2p.ctl) v(xmdac1.xbc2p.gatec) v(xmdac1.xbc2p.on) v(xmdac1.xbc2p.off) v(xmdac1.xbc2p.ctlc)
-wrdata nodes_xbc1an.txt v(xmdac1.xbc1an.gate) v(xmdac1.xbc1an.top) v(xmdac1.xbc1an.bot) v(xmdac1.xbc1an.ctl) v(xmdac1.xbc1an.gatec) v(xmdac1.xbc1an.on) v(xmdac1.xbc1an.off) v(xmdac1.xbc1an.ctlc)
-wrdata nodes_xbc1bn.txt v(xmdac1.xbc1bn.gate) v(xmdac1.xbc1bn.top) v(xmdac1.xbc1bn.bot) v(xmdac1.xbc1bn.ctl) v(xmdac1.xbc1bn.gatec) v(xmdac1.xbc1bn.on) v(xmdac1.xbc1bn.off) v(xmdac1.xbc1bn.ctlc)
-wrdata nodes_xbc2n.txt v(xmdac1.xbc2n.gate) v(xmdac1.xbc2n.top) v(xmdac1.xbc2n.bot) v(xmdac1.xbc2n.ctl) v(xmdac1.xbc2n.gatec) v(xmdac1.xbc2n.on) v(xmdac1.xbc2n.off) v(xmdac1.xbc2n.ctlc)
+wrdata nodes_xbc1ap.txt v(xmdac1.xbc1ap.gate) v(xmdac1.xbc1ap.top) v(xmdac1.xbc1ap.bot) v(xmdac1.xbc1ap.ctl) v(xmdac1.xbc1ap.gatec) v(xmdac1.xbc1ap.on) v(xmdac1.xbc1ap.off) v(xmdac1.xbc1ap.boff) v(xmdac1.xbc1ap.ctlc)
+wrdata nodes_xbc1bp.txt v(xmdac1.xbc1bp.gate) v(xmdac1.xbc1bp.top) v(xmdac1.xbc1bp.bot) v(xmdac1.xbc1bp.ctl) v(xmdac1.xbc1bp.gatec) v(xmdac1.xbc1bp.on) v(xmdac1.xbc1bp.off) v(xmdac1.xbc1bp.boff) v(xmdac1.xbc1bp.ctlc)
+wrdata nodes_xbc2p.txt v(xmdac1.xbc2p.gate) v(xmdac1.xbc2p.top) v(xmdac1.xbc2p.bot) v(xmdac1.xbc2p.ctl) v(xmdac1.xbc2p.gatec) v(xmdac1.xbc2p.on) v(xmdac1.xbc2p.off) v(xmdac1.xbc2p.boff) v(xmdac1.xbc2p.ctlc)
+wrdata nodes_xbc1an.txt v(xmdac1.xbc1an.gate) v(xmdac1.xbc1an.top) v(xmdac1.xbc1an.bot) v(xmdac1.xbc1an.ctl) v(xmdac1.xbc1an.gatec) v(xmdac1.xbc1an.on) v(xmdac1.xbc1an.off) v(xmdac1.xbc1an.boff) v(xmdac1.xbc1an.ctlc)
+wrdata nodes_xbc1bn.txt v(xmdac1.xbc1bn.gate) v(xmdac1.xbc1bn.top) v(xmdac1.xbc1bn.bot) v(xmdac1.xbc1bn.ctl) v(xmdac1.xbc1bn.gatec) v(xmdac1.xbc1bn.on) v(xmdac1.xbc1bn.off) v(xmdac1.xbc1bn.boff) v(xmdac1.xbc1bn.ctlc)
+wrdata nodes_xbc2n.txt v(xmdac1.xbc2n.gate) v(xmdac1.xbc2n.top) v(xmdac1.xbc2n.bot) v(xmdac1.xbc2n.ctl) v(xmdac1.xbc2n.gatec) v(xmdac1.xbc2n.on) v(xmdac1.xbc2n.off) v(xmdac1.xbc2n.boff) v(xmdac1.xbc2n.ctlc)
 .endc
 
 .end

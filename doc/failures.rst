@@ -128,6 +128,25 @@ is named.
    small shift, which changes the drawn OTA and was not done; the case
    stands in ``signoff/pending`` with its figure.
 
+1.16 Bootstrapped switches holding 1.8 V devices at 2.5 V.
+   XMT's gate was pulled to vssa through a cascode while its source rode
+   at the input plus the bootstrap voltage, so XMT and XMKEEP held up to
+   2.52 V at tt and 2.54 V at ff_hot, and the discharge cascode node was
+   carried above vdda with nothing to pull it back. 18 to 24 of the 60
+   switch FETs passed the kit's 1.95 V (stress bench, extracted). No
+   bench printed a device voltage. XMT's gate is now pulled to the bottom
+   plate, which is the input while the switch is on, the pull-downs of
+   ctl sit under a cascode again, and a PMOS holds the discharge cascode
+   node at vdda while on. off falls before on rises and the bottom plate
+   is released last, XMBOFF is three times wider, the bootstrap capacitor
+   is 200 fF, and 17 fF gate capacitors hold gatec, off and boff against
+   the overlap kicks of the edges. The first cut of the new switch still
+   reached 2.08 V at ff_hot from the overlap of on and off (schematic),
+   and 1.98 V from the ctl track running beside the gate track (extracted),
+   which now have vdda between them. The largest device voltage is now
+   1.85 V at tt, 1.77 V at ss_cold and 1.93 V at ff_hot (stress bench,
+   extracted), and the boost 1.45 to 1.62 V.
+
 2. Comparators, clocks and bias
 -------------------------------
 

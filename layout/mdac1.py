@@ -172,11 +172,15 @@ ARRAY_MOS = "nf 1 topc 1 botc 0 viagb 100"
 
 DEVICES = {
     "bootsw_n6":         (NFET,     f"w 6 l 0.15 {BOOT_MOS}"),
+    "bootsw_n3":         (NFET,     f"w 3 l 0.15 {BOOT_MOS}"),
     "bootsw_n2":         (NFET,     f"w 2 l 0.15 {BOOT_MOS}"),
     "bootsw_n1":         (NFET,     f"w 1 l 0.15 {BOOT_MOS}"),
+    "bootsw_n042":       (NFET,     f"w 0.42 l 0.15 {BOOT_MOS}"),
+    "bootsw_n2l1":       (NFET,     f"w 2 l 1 {BOOT_MOS}"),
     "bootsw_p2":         (PFET,     f"w 2 l 0.15 {BOOT_MOS}"),
+    "bootsw_p1":         (PFET,     f"w 1 l 0.15 {BOOT_MOS}"),
     "bootsw_p042":       (PFET,     f"w 0.42 l 0.15 {BOOT_MOS}"),
-    "bootsw_cb":         (MIM,      "w 12.097 l 12.097"),
+    "bootsw_cb":         (MIM,      "w 9.877 l 9.877"),
     "mdac1_array_n042":  (NFET_LVT, f"w 0.42 l 0.15 {ARRAY_MOS}"),
     "mdac1_array_n2":    (NFET_LVT, f"w 2 l 0.15 {ARRAY_MOS}"),
     "mdac1_array_n4":    (NFET_LVT, f"w 4 l 0.15 {ARRAY_MOS}"),
@@ -970,8 +974,8 @@ WIDTH = {"tapvpwrvgnd_1": 0.46, "and2b_1": 2.76, "or2_1": 2.3, "and2_1": 2.3, "a
          "inv_1": 1.38}
 
 
-def access(sheet, kind, x, y, pin):
-    spot = ACCESS[kind][pin]
+def access(sheet, kind, x, y, pin, spot=None):
+    spot = spot or ACCESS[kind][pin]
     sheet.mcon(x + spot[0], y + spot[1])
     if len(spot) == 2:
         return (x + spot[0], y + spot[1])
@@ -987,7 +991,7 @@ def std_cells(lib, names):
 
 def draw_bootsw(lib, generated):
     cells = import_cells(lib, generated, [n for n in DEVICES if n.startswith("bootsw_")])
-    std = std_cells(lib, ["tapvpwrvgnd_1", "and2b_1", "or2_1"])
+    std = std_cells(lib, ["tapvpwrvgnd_1", "and2b_1", "or2_1", "inv_1"])
     sheet = BootSheet("bootsw")
     rail = (0.0, 0.5)
 
@@ -998,12 +1002,15 @@ def draw_bootsw(lib, generated):
     ms = Mos(sheet, cells["bootsw_n6"], reach(cells["bootsw_n6"]) + 0.56, rail[1], stub=100)
     x = ms.d[0] + 2.6
     mbin = Mos(sheet, cells["bootsw_n2"], x, rail[1])
-    names = ["mboff", "mg0", "mg1", "mctl", "mctlc"]
+    # gatec, ctlc and bot are joined on first metal between neighbours; the
+    # damping gates (l = 1) take a wider pitch
+    kinds = {"mboff": "n3", "mg0": "n1", "mg1": "n2", "mctlc": "n1", "mctl": "n042", "mcb": "n1",
+             "mdg": "n2l1", "mdo": "n2l1", "mdb": "n2l1"}
     row = {}
-    for name in names:
-        x += 3.3
-        row[name] = Mos(sheet, cells["bootsw_n1"], x, rail[1])
-    mboff, mg0, mg1, mctl, mctlc = (row[name] for name in names)
+    for name, kind in kinds.items():
+        x += 4.2 if kind == "n2l1" else 3.3
+        row[name] = Mos(sheet, cells[f"bootsw_{kind}"], x, rail[1])
+    mboff, mg0, mg1, mctlc, mctl, mcb, mdg, mdo, mdb = row.values()
 
     # Wide in and out straps on the main switch, two via columns each
     for x in (ms.s[0], ms.d[0]):
@@ -1016,21 +1023,26 @@ def draw_bootsw(lib, generated):
     # Phase gating cells
     # ------------------------------------------------------------------------
 
-    logic_x = mctlc.d[0] + 1.2
+    logic_x = mdb.d[0] + 1.2
     logic_y = rail[1] - 0.25
-    tap, and2b, or2 = (std[f"sky130_fd_sc_hd__{n}"] for n in ("tapvpwrvgnd_1", "and2b_1", "or2_1"))
+    tap, and2b, or2, inv = (std[f"sky130_fd_sc_hd__{n}"]
+                            for n in ("tapvpwrvgnd_1", "and2b_1", "or2_1", "inv_1"))
     sheet.place(tap, logic_x, logic_y)
     sheet.place(and2b, logic_x + 0.46, logic_y)
     sheet.place(or2, logic_x + 3.22, logic_y)
-    logic_end = logic_x + 5.52
+    sheet.place(inv, logic_x + 5.52, logic_y)
+    logic_end = logic_x + 6.9
     on_a_n = access(sheet, "and2b_1", logic_x + 0.46, logic_y, "A_N")
     on_b   = access(sheet, "and2b_1", logic_x + 0.46, logic_y, "B")
     on_x   = access(sheet, "and2b_1", logic_x + 0.46, logic_y, "X")
     off_b  = access(sheet, "or2_1", logic_x + 3.22, logic_y, "B")
     off_a  = access(sheet, "or2_1", logic_x + 3.22, logic_y, "A")
     off_x  = access(sheet, "or2_1", logic_x + 3.22, logic_y, "X")
+    # A at the left end of its pin, clear of the drop from Y
+    boff_a = access(sheet, "inv_1", logic_x + 5.52, logic_y, "A", (0.405, 1.2))
+    boff_y = access(sheet, "inv_1", logic_x + 5.52, logic_y, "Y")
     vpwr   = (logic_x + 0.23, logic_y + 2.72)
-    for point in (on_a_n, on_b, on_x, off_b, off_a, off_x):
+    for point in (on_a_n, on_b, on_x, off_b, off_a, off_x, boff_a, boff_y):
         sheet.via1(*point)
     sheet.via1(*vpwr)
 
@@ -1039,13 +1051,14 @@ def draw_bootsw(lib, generated):
     # ------------------------------------------------------------------------
 
     x = logic_end + 0.19 + 1.6 + 1.055
-    mkeep = Mos(sheet, cells["bootsw_p042"], x, rail[1])
-    mt = Mos(sheet, cells["bootsw_p2"], x + 3.5, rail[1])
-    mc = Mos(sheet, cells["bootsw_p2"], x + 7.0, rail[1])
-    well_bottom = min(b[0][1] for b in boxes(cells["bootsw_p2"], NWELL)) + mt.y
-    well_top = max(m.top for m in (mkeep, mt, mc)) + 0.2
-    sheet.rect(NWELL, mkeep.x - 1.055, well_bottom, mc.x + 1.055, well_top)
-    top_rail = (mkeep.s[0] - 0.3, mc.d[0] + 0.3)
+    mgh = Mos(sheet, cells["bootsw_p1"], x, rail[1])
+    mkeep = Mos(sheet, cells["bootsw_p042"], x + 3.5, rail[1])
+    mt = Mos(sheet, cells["bootsw_p1"], x + 7.0, rail[1])
+    mc = Mos(sheet, cells["bootsw_p2"], x + 10.5, rail[1])
+    well_bottom = min(b[0][1] for b in boxes(cells["bootsw_p2"], NWELL)) + mc.y
+    well_top = max(m.top for m in (mgh, mkeep, mt, mc)) + 0.2
+    sheet.rect(NWELL, mgh.x - 1.055, well_bottom, mc.x + 1.055, well_top)
+    top_rail = (mgh.s[0] - 0.3, mc.d[0] + 0.3)
     sheet.rect(MET1, top_rail[0], rail[0], top_rail[1], rail[1])
     sheet.rect(MET1, ms.s[0] - 0.3, rail[0], top_rail[0] - 0.6, rail[1])
 
@@ -1053,12 +1066,13 @@ def draw_bootsw(lib, generated):
     # Local wiring
     # ------------------------------------------------------------------------
 
-    for point in (mboff.s, mg0.s, mctl.s):
+    for point in (mboff.s, mg0.s, mdg.s, mdg.d, mdo.s, mdo.d, mdb.s, mdb.d):
         to_rail(sheet, point, rail[1])
     for point in (mkeep.d, mt.d, mc.d):
         to_rail(sheet, point, rail[1])
-    sheet.rect(MET1, mg0.d[0], mg0.band[0], mg1.s[0], mg0.band[1])
-    sheet.rect(MET1, mctl.d[0], mctl.band[0], mctlc.s[0], mctl.band[1])
+    for a, b in ((mg0, mg1), (mctlc, mctl), (mctl, mcb)):
+        sheet.rect(MET1, a.d[0] - 0.16, min(a.band[0], b.band[0]), b.s[0] + 0.16,
+                   max(a.band[1], b.band[1]))
     top_tap = (mc.d[0] + 0.9, 0.25)
     sheet.rect(MET1, top_rail[0], rail[0], top_tap[0] + 0.16, rail[1])
     sheet.via1(*top_tap)
@@ -1076,20 +1090,25 @@ def draw_bootsw(lib, generated):
     left = ms.s[0] - 0.56
     bot_x = logic_end + 0.6
     cb_x = bot_x + (capm[1][0] + plate[1][0]) / 2
-    island_x = cb_x - plate[0][0] + 1.3
+    island_x = max(cb_x - plate[0][0] + 1.3, mc.d[0] + 1.2)
     top_x = island_x + 0.35
 
-    # 'in' goes first so that it stays below the pins on the left edge
+    # 'in' goes first so that it stays below the pins on the left edge, and
+    # vdda lies between the boosted gate and the nodes that must not be
+    # kicked past the rails
     nets = {
         "in":    ([mbin.s], [ms.s[0] - 0.16]),
-        "gate":  ([ms.g, mbin.g, mg1.d, mkeep.g, mt.s, mc.g], []),
-        "bot":   ([mbin.d, mboff.d], [bot_x]),
-        "ctl":   ([mctlc.d, mkeep.s, mt.g], []),
-        "on":    ([mctl.g, on_x], []),
-        "off":   ([mboff.g, mg0.g, off_x], []),
+        "bot":   ([mbin.d, mboff.d, mcb.s], [bot_x]),
         "top":   ([top_tap], [top_x]),
-        "vdda":  ([mg1.g, mctlc.g, vpwr, mc.s], [left]),
-        "pd":    ([on_a_n, off_b], [left]),
+        "gate":  ([ms.g, mbin.g, mg1.d, mcb.g, mkeep.g, mt.s, mc.g], []),
+        "vdda":  ([mg1.g, mctlc.g, vpwr, mc.s, mgh.s], [left]),
+        "ctl":   ([mctlc.s, mkeep.s, mt.g], []),
+        "ctlc":  ([mctl.s, mcb.d], []),
+        "gatec": ([mg1.s, mdg.g, mgh.d], []),
+        "on":    ([mctl.g, on_x, boff_a], []),
+        "off":   ([mg0.g, mdo.g, on_a_n, off_x, mgh.g], []),
+        "boff":  ([mboff.g, mdb.g, boff_y], []),
+        "pd":    ([off_b], [left]),
         "phi1":  ([on_b], [left]),
         "phi1b": ([off_a], [left]),
     }
@@ -1601,8 +1620,8 @@ def draw_array(lib, generated):
 
 SUM_X     = -80.0       # summing-node risers, between ota1 and the array
 SUM_GAP   = 2.5
-BOOT_X    = -88.0
-BOOT_STEP = 51.0
+BOOT_X    = -112.0
+BOOT_STEP = 69.0
 LOGIC_X   = 97.0
 EDGE_X    = 145.0
 SHARED    = {"vssa": 137.2, "vdda": 138.7, "pd": 140.0, "samp": 140.6, "sampb": 141.2,
