@@ -106,11 +106,12 @@ The controller's ports are listed in the next table.
    * - code
      - out
      - 10
-     - output code, offset binary, 510 at zero input
+     - output code, offset binary, 511 to 512 at zero input
    * - valid
      - out
      - 1
-     - code is a conversion of the input
+     - code is a conversion of the input, except after a power-down
+       release (section 6)
    * - cal_busy
      - out
      - 1
@@ -118,7 +119,8 @@ The controller's ports are listed in the next table.
    * - trim_limit
      - out
      - 1
-     - a trim code met a rail during the last calibration
+     - a window of the last calibration asked for a step beyond code 0
+       or 127
    * - trim1_code, trim2_code
      - out
      - 7, 7
@@ -447,17 +449,21 @@ conversions: 64 windows for stage 2, then 64 for stage 1. Both codes start
 from the values they hold, 64 after reset. In a window the calibrated stage
 samples its cal input, at the upper threshold, in 16 pairs of conversions
 with the decision forced to 0 and to +1, and the dither word changes from
-pair to pair by a 7-bit LFSR. Each pair votes the sign of the difference of
+pair to pair by a 7-bit LFSR. Stage 2 amplifies the second conversion of
+each pair after the next pair's word is launched, so its two conversions
+see different dither words. The model gives them one word. Each pair votes the sign of the difference of
 its two codes, counted from the calibrated stage onward. A positive sum of
 the window's votes lowers the trim code by one, because a higher code
 raises the stage's reference and so its DAC step. A window takes 42 clocks,
 the last 10 of which let the results arrive and the reference settle.
 ``valid`` is low during calibration and for 6 codes after it.
 
-The codes saturate at 0 and 127 and raise ``trim_limit``. While ``pd`` is
-high the controller is frozen. A calibration that is running when ``pd``
-rises is ended with both codes kept, so release always returns to
-conversion, and ``cal_start`` is ignored in power-down. After release,
+The codes saturate at 0 and 127. ``trim_limit`` rises when a window asks
+for a step beyond either, so a calibration from 64 that ends at code 0
+leaves it low. While ``pd`` is high the controller is frozen. A
+calibration that is running when ``pd`` rises is ended with both codes
+kept, so release always returns to conversion, and ``cal_start`` is
+ignored in power-down. After release,
 ``valid`` stays low for 6 codes, and a calibration started then begins its
 first pair 26 clocks after release.
 
@@ -575,6 +581,10 @@ at ff_hot and sums the supply current and the bias source's current.
      -
      - 0
      - 100
+
+``valid`` rises 6 codes after release, before the codes are within 2 LSB
+of final, so a code that comes earlier than the clocks in this table is
+discarded even when ``valid`` is high.
 
 The figures come from the wake and powerdown benches of the clean-clone
 CI run. All are transistor figures with mdac1 extracted.

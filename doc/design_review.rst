@@ -291,3 +291,31 @@ the run that covers it.
        There the codes still equal the reference's, but three back-end
        decisions differ at ff_hot (failure 5.7).
      - adc and wake benches at every corner.
+
+4. Findings after the third landing
+-----------------------------------
+
+The landed design was read and run again after the third landing. Each
+finding is kept below with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.1
+     - Bootstrapped switches held 1.8 V devices at up to 2.51 V.
+     - serious
+     - Boost PMOS gate pulled to the bottom plate, held cascode nodes,
+       break-before-make phases (failure 1.16).
+     - Row ``switch_voltage`` at 1.95 V, stress bench, every corner.
+   * - R5.3
+     - The datasheet misstated trim_limit, the stage-2 pairs' dither, the
+       code at zero input and valid after wake-up.
+     - minor
+     - The four statements corrected.
+     - Reading.
