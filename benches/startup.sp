@@ -63,9 +63,7 @@ rhi  his hi 50
 * ----------------------------------------------------------------------------
 vbph   bphs   0 pulse(0 {vdd} 1n   0.5n 0.5n 96n 200n)
 rbph   bphs   bph   50
-vbphb  bphbs  0 pulse({vdd} 0 1n 0.5n 0.5n 96n 200n)
-rbphb  bphbs  bphb  50
-xboot bin bout bph bphb lo vdda vssa bootsw
+xboot bin bout bph lo vdda vssa bootsw
 xcl   bout vssa sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
 .ic v(xboot.top)=0 v(xboot.bot)=0
 

@@ -138,7 +138,7 @@ cload2n o2n 0 300f
 .tran 0.1n 1.96u 0 1n
 
 * ports and inner nets of the six switches
-.save v(inp) v(inn) v(pd) v(vdda) v(xmdac1.samp) v(xmdac1.sampb) v(xmdac1.c1ap) v(xmdac1.c1bp) v(xmdac1.c2p) v(xmdac1.c1an) v(xmdac1.c1bn) v(xmdac1.c2n)
+.save v(inp) v(inn) v(pd) v(vdda) v(xmdac1.samp) v(xmdac1.c1ap) v(xmdac1.c1bp) v(xmdac1.c2p) v(xmdac1.c1an) v(xmdac1.c1bn) v(xmdac1.c2n)
 .save v(xmdac1.xbc1ap.gate) v(xmdac1.xbc1ap.top) v(xmdac1.xbc1ap.bot) v(xmdac1.xbc1ap.ctl) v(xmdac1.xbc1ap.gatec) v(xmdac1.xbc1ap.on) v(xmdac1.xbc1ap.off) v(xmdac1.xbc1ap.boff) v(xmdac1.xbc1ap.ctlc)
 .save v(xmdac1.xbc1bp.gate) v(xmdac1.xbc1bp.top) v(xmdac1.xbc1bp.bot) v(xmdac1.xbc1bp.ctl) v(xmdac1.xbc1bp.gatec) v(xmdac1.xbc1bp.on) v(xmdac1.xbc1bp.off) v(xmdac1.xbc1bp.boff) v(xmdac1.xbc1bp.ctlc)
 .save v(xmdac1.xbc2p.gate) v(xmdac1.xbc2p.top) v(xmdac1.xbc2p.bot) v(xmdac1.xbc2p.ctl) v(xmdac1.xbc2p.gatec) v(xmdac1.xbc2p.on) v(xmdac1.xbc2p.off) v(xmdac1.xbc2p.boff) v(xmdac1.xbc2p.ctlc)
@@ -151,7 +151,7 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage all
-wrdata nodes.txt v(inp) v(inn) v(pd) v(vdda) v(xmdac1.samp) v(xmdac1.sampb) v(xmdac1.c1ap) v(xmdac1.c1bp) v(xmdac1.c2p) v(xmdac1.c1an) v(xmdac1.c1bn) v(xmdac1.c2n)
+wrdata nodes.txt v(inp) v(inn) v(pd) v(vdda) v(xmdac1.samp) v(xmdac1.c1ap) v(xmdac1.c1bp) v(xmdac1.c2p) v(xmdac1.c1an) v(xmdac1.c1bn) v(xmdac1.c2n)
 wrdata nodes_xbc1ap.txt v(xmdac1.xbc1ap.gate) v(xmdac1.xbc1ap.top) v(xmdac1.xbc1ap.bot) v(xmdac1.xbc1ap.ctl) v(xmdac1.xbc1ap.gatec) v(xmdac1.xbc1ap.on) v(xmdac1.xbc1ap.off) v(xmdac1.xbc1ap.boff) v(xmdac1.xbc1ap.ctlc)
 wrdata nodes_xbc1bp.txt v(xmdac1.xbc1bp.gate) v(xmdac1.xbc1bp.top) v(xmdac1.xbc1bp.bot) v(xmdac1.xbc1bp.ctl) v(xmdac1.xbc1bp.gatec) v(xmdac1.xbc1bp.on) v(xmdac1.xbc1bp.off) v(xmdac1.xbc1bp.boff) v(xmdac1.xbc1bp.ctlc)
 wrdata nodes_xbc2p.txt v(xmdac1.xbc2p.gate) v(xmdac1.xbc2p.top) v(xmdac1.xbc2p.bot) v(xmdac1.xbc2p.ctl) v(xmdac1.xbc2p.gatec) v(xmdac1.xbc2p.on) v(xmdac1.xbc2p.off) v(xmdac1.xbc2p.boff) v(xmdac1.xbc2p.ctlc)

@@ -2,17 +2,21 @@
 * bootsw.sp   constant-Vgs bootstrapped NMOS sampling switch
 * ============================================================================
 
-.subckt bootsw in out phi1 phi1b pd vdda vssa
+.subckt bootsw in out phi1 pd vdda vssa
 
 * ----------------------------------------------------------------------------
 * Phase gating
 * ----------------------------------------------------------------------------
-* Break before make: on rises only after off has fallen, so the discharge
-* path is open before the gate is boosted, and boff falls only after on
-* has risen, so the bottom plate is held while the gate charges.
-XOFF phi1b pd vssa vssa vdda vdda off sky130_fd_sc_hd__or2_1  ; discharge in pd
-XON off phi1 vssa vssa vdda vdda on sky130_fd_sc_hd__and2b_1  ; waits for off
-XBOFF on vssa vssa vdda vdda boff sky130_fd_sc_hd__inv_1       ; bottom plate released last
+* Break before make at both edges. At turn-on, on rises only after off has
+* fallen and boff falls only after on has risen, so the bottom plate is
+* held while the gate charges. At turn-off, boff rises with off, not with
+* on, so the bottom plate is not grounded while XMBIN still joins it to the
+* input. off comes from phi1 itself, because a shared complement line is
+* too slow to open the switch before the next phase.
+XOFF pd phi1 vssa vssa vdda vdda off sky130_fd_sc_hd__or2b_1            ; discharge in pd
+XON off phi1 vssa vssa vdda vdda on sky130_fd_sc_hd__and2b_1            ; waits for off
+XONB on vssa vssa vdda vdda onb sky130_fd_sc_hd__inv_1                  ; on complement
+XBOFF phi1 onb off vssa vssa vdda vdda boff sky130_fd_sc_hd__a21o_1     ; held through turn-on, set by off
 
 * ----------------------------------------------------------------------------
 * Main switch

@@ -7,8 +7,7 @@
 * ----------------------------------------------------------------------------
 * Control logic
 * ----------------------------------------------------------------------------
-XSAMP cal phs vssa vssa vdda vdda samp sky130_fd_sc_hd__and2b_1    ; input sampling unless cal
-XSAMPI samp vssa vssa vdda vdda sampb sky130_fd_sc_hd__inv_1       ; complement
+XSAMP cal phs vssa vssa vdda vdda samp sky130_fd_sc_hd__and2b_2    ; input sampling unless cal, drives 18 gate inputs
 XCSAMP cal phs vssa vssa vdda vdda csamp sky130_fd_sc_hd__and2_1   ; cal sampling
 XCSAMPI csamp vssa vssa vdda vdda csampb sky130_fd_sc_hd__inv_1    ; complement
 XGDP dp pha vssa vssa vdda vdda gdp sky130_fd_sc_hd__and2_1        ; decision gated by pha
@@ -33,9 +32,9 @@ XCC2P0 sump c2p sky130_fd_pr__cap_mim_m3_1   w=11.03 l=11.03 ; 250 fF unit, C2, 
 XCC2P1 sump c2p sky130_fd_pr__cap_mim_m3_1   w=11.03 l=11.03 ; 250 fF unit, C2, both units
 
 * input sampling
-XBC1AP       inp c1ap samp sampb pd vdda vssa bootsw
-XBC1BP       inp c1bp samp sampb pd vdda vssa bootsw
-XBC2P        inp c2p samp sampb pd vdda vssa bootsw
+XBC1AP       inp c1ap samp pd vdda vssa bootsw
+XBC1BP       inp c1bp samp pd vdda vssa bootsw
+XBC2P        inp c2p samp pd vdda vssa bootsw
 XNTP sump phse vcm vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; top plate to vcm, opens first on phse
 XPTP sump phseb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; top plate to vcm, opens first on phse
 * Each dither bit moves 8.06 fF (times 1, 2, 4) from vcm to the reference
@@ -92,9 +91,9 @@ XCC2N0 sumn c2n sky130_fd_pr__cap_mim_m3_1   w=11.03 l=11.03 ; 250 fF unit, C2, 
 XCC2N1 sumn c2n sky130_fd_pr__cap_mim_m3_1   w=11.03 l=11.03 ; 250 fF unit, C2, both units
 
 * input sampling
-XBC1AN       inn c1an samp sampb pd vdda vssa bootsw
-XBC1BN       inn c1bn samp sampb pd vdda vssa bootsw
-XBC2N        inn c2n samp sampb pd vdda vssa bootsw
+XBC1AN       inn c1an samp pd vdda vssa bootsw
+XBC1BN       inn c1bn samp pd vdda vssa bootsw
+XBC2N        inn c2n samp pd vdda vssa bootsw
 XNTN sumn phse vcm vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; top plate to vcm, opens first on phse
 XPTN sumn phseb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; top plate to vcm, opens first on phse
 * cal sampling, Vref on one unit and zero on three

@@ -147,6 +147,23 @@ is named.
    1.85 V at tt, 1.77 V at ss_cold and 1.93 V at ff_hot (stress bench,
    extracted), and the boost 1.45 to 1.62 V.
 
+1.17 Bootstrapped switches grounding the input at turn-off.
+   The first cut of failure 1.16 released the bottom-plate pull-down with
+   the complement of on, which falls as soon as the sampling phase does,
+   while the gate discharge waited for off, made from the shared sampb
+   line. That line ran beside samp across the macro (90 fF between them)
+   and rose 4.3 ns late at ss_cold, so for 4 ns the bottom plate was
+   grounded while XMBIN still joined it to the input and the switch was
+   still on into the amplification phase. The input dipped by 0.3 V, the
+   stage-1 output common mode was thrown 130 mV off at the start of each
+   amplification, and the start-up bench read -11.6 mV at its end, so
+   cm_start went from 6 to 99 clocks at ss_cold (startup bench, extracted;
+   CI run of 499ffea). The switch now makes off from phi1 itself (or2b),
+   boff rises with off and falls with on (a21o), sampb and its inverter
+   are gone, and samp is driven by and2b_2. At ss_cold the switch is off
+   3.3 ns after phs falls, 0.7 ns before the next phase, and cm_start is
+   6 clocks again (startup bench, extracted).
+
 2. Comparators, clocks and bias
 -------------------------------
 

@@ -964,14 +964,17 @@ def strap(sheet, tracks, net, points, x_span=()):
 # the via offset (x, y) to keep the met1 pad off the rail.
 ACCESS = {
     "and2b_1": {"A_N": (0.295, 1.19), "B": (1.83, 1.80), "X": (2.565, 1.2)},
+    "and2b_2": {"A_N": (0.3, 1.19), "B": (1.855, 1.80), "X": (2.59, 1.2)},
     "or2_1":   {"A": (1.14, 1.05), "B": (0.32, 1.05), "X": (2.02, 1.3)},
+    "or2b_1":  {"A": (1.14, 2.21, 1.14, 1.95), "B_N": (0.34, 1.2), "X": (2.59, 1.2)},
+    "a21o_1":  {"A1": (1.92, 1.17), "A2": (2.515, 1.16), "B1": (1.2475, 1.17), "X": (0.225, 1.2)},
     "and2_1":  {"A": (0.44, 1.2), "B": (1.165, 1.2), "X": (2.09, 1.2)},
     "and3_1":  {"A": (0.36, 0.83), "B": (0.95, 2.21, 0.95, 1.95), "C": (1.39, 1.0, 1.65, 1.0),
                 "X": (2.13, 1.2)},
     "inv_1":   {"A": (0.485, 1.2), "Y": (0.935, 2.0)},
 }
 WIDTH = {"tapvpwrvgnd_1": 0.46, "and2b_1": 2.76, "or2_1": 2.3, "and2_1": 2.3, "and3_1": 2.3,
-         "inv_1": 1.38}
+         "inv_1": 1.38, "or2b_1": 2.76, "a21o_1": 2.76, "and2b_2": 3.22}
 
 
 def access(sheet, kind, x, y, pin, spot=None):
@@ -991,7 +994,7 @@ def std_cells(lib, names):
 
 def draw_bootsw(lib, generated):
     cells = import_cells(lib, generated, [n for n in DEVICES if n.startswith("bootsw_")])
-    std = std_cells(lib, ["tapvpwrvgnd_1", "and2b_1", "or2_1", "inv_1"])
+    std = std_cells(lib, ["tapvpwrvgnd_1", "and2b_1", "or2b_1", "inv_1", "a21o_1"])
     sheet = BootSheet("bootsw")
     rail = (0.0, 0.5)
 
@@ -1025,24 +1028,30 @@ def draw_bootsw(lib, generated):
 
     logic_x = mdb.d[0] + 1.2
     logic_y = rail[1] - 0.25
-    tap, and2b, or2, inv = (std[f"sky130_fd_sc_hd__{n}"]
-                            for n in ("tapvpwrvgnd_1", "and2b_1", "or2_1", "inv_1"))
+    tap, and2b, or2b, inv, a21o = (std[f"sky130_fd_sc_hd__{n}"]
+                                   for n in ("tapvpwrvgnd_1", "and2b_1", "or2b_1", "inv_1", "a21o_1"))
     sheet.place(tap, logic_x, logic_y)
     sheet.place(and2b, logic_x + 0.46, logic_y)
-    sheet.place(or2, logic_x + 3.22, logic_y)
-    sheet.place(inv, logic_x + 5.52, logic_y)
-    logic_end = logic_x + 6.9
+    sheet.place(or2b, logic_x + 3.22, logic_y)
+    sheet.place(inv, logic_x + 5.98, logic_y)
+    sheet.place(a21o, logic_x + 7.36, logic_y)
+    logic_end = logic_x + 10.12
     on_a_n = access(sheet, "and2b_1", logic_x + 0.46, logic_y, "A_N")
     on_b   = access(sheet, "and2b_1", logic_x + 0.46, logic_y, "B")
     on_x   = access(sheet, "and2b_1", logic_x + 0.46, logic_y, "X")
-    off_b  = access(sheet, "or2_1", logic_x + 3.22, logic_y, "B")
-    off_a  = access(sheet, "or2_1", logic_x + 3.22, logic_y, "A")
-    off_x  = access(sheet, "or2_1", logic_x + 3.22, logic_y, "X")
+    off_bn = access(sheet, "or2b_1", logic_x + 3.22, logic_y, "B_N")
+    off_a  = access(sheet, "or2b_1", logic_x + 3.22, logic_y, "A")
+    off_x  = access(sheet, "or2b_1", logic_x + 3.22, logic_y, "X")
     # A at the left end of its pin, clear of the drop from Y
-    boff_a = access(sheet, "inv_1", logic_x + 5.52, logic_y, "A", (0.405, 1.2))
-    boff_y = access(sheet, "inv_1", logic_x + 5.52, logic_y, "Y")
+    onb_a  = access(sheet, "inv_1", logic_x + 5.98, logic_y, "A", (0.405, 1.2))
+    onb_y  = access(sheet, "inv_1", logic_x + 5.98, logic_y, "Y")
+    boff_b1 = access(sheet, "a21o_1", logic_x + 7.36, logic_y, "B1")
+    boff_a1 = access(sheet, "a21o_1", logic_x + 7.36, logic_y, "A1")
+    boff_a2 = access(sheet, "a21o_1", logic_x + 7.36, logic_y, "A2")
+    boff_x  = access(sheet, "a21o_1", logic_x + 7.36, logic_y, "X")
     vpwr   = (logic_x + 0.23, logic_y + 2.72)
-    for point in (on_a_n, on_b, on_x, off_b, off_a, off_x, boff_a, boff_y):
+    for point in (on_a_n, on_b, on_x, off_bn, off_a, off_x, onb_a, onb_y,
+                  boff_b1, boff_a1, boff_a2, boff_x):
         sheet.via1(*point)
     sheet.via1(*vpwr)
 
@@ -1105,12 +1114,12 @@ def draw_bootsw(lib, generated):
         "ctl":   ([mctlc.s, mkeep.s, mt.g], []),
         "ctlc":  ([mctl.s, mcb.d], []),
         "gatec": ([mg1.s, mdg.g, mgh.d], []),
-        "on":    ([mctl.g, on_x, boff_a], []),
-        "off":   ([mg0.g, mdo.g, on_a_n, off_x, mgh.g], []),
-        "boff":  ([mboff.g, mdb.g, boff_y], []),
-        "pd":    ([off_b], [left]),
-        "phi1":  ([on_b], [left]),
-        "phi1b": ([off_a], [left]),
+        "on":    ([mctl.g, on_x, onb_a], []),
+        "onb":   ([onb_y, boff_a2], []),
+        "off":   ([mg0.g, mdo.g, on_a_n, off_x, boff_b1, mgh.g], []),
+        "boff":  ([mboff.g, mdb.g, boff_x], []),
+        "pd":    ([off_a], [left]),
+        "phi1":  ([on_b, off_bn, boff_a1], [left]),
     }
     base = max(ms.g[1], mt.g[1], vpwr[1]) + 0.8
     tracks = assign(nets, base)
@@ -1153,7 +1162,7 @@ def draw_bootsw(lib, generated):
     ground = (logic_x + 0.23, rail[0])
     sheet.via1_column(ground[0], 0.1, 0.4)
     sheet.edge_pin("vssa", ground[0] - 0.3, rail[0], ground[0] + 0.3, rail[1], "bottom")
-    for net in ("vdda", "pd", "phi1", "phi1b"):
+    for net in ("vdda", "pd", "phi1"):
         y = tracks[net]
         sheet.via1(left + 0.2, y)
         sheet.edge_pin(net, left, y - PIN / 2, left + 0.6, y + PIN / 2, "left")
@@ -1163,7 +1172,7 @@ def draw_bootsw(lib, generated):
 
 # instance, cell, input nets, output net, as in mdac1.sp
 LOGIC_GATES = [
-    ("XSAMP",  "and2b_1", {"A_N": "cal", "B": "phs"},                 "samp"),
+    ("XSAMP",  "and2b_2", {"A_N": "cal", "B": "phs"},                 "samp"),
     ("XCSAMP", "and2_1",  {"A": "cal", "B": "phs"},                   "csamp"),
     ("XGDP",   "and2_1",  {"A": "dp", "B": "pha"},                    "gdp"),
     ("XGDZ",   "and2_1",  {"A": "dz", "B": "pha"},                    "gdz"),
@@ -1173,10 +1182,11 @@ LOGIC_GATES = [
     ("XGD2",   "and3_1",  {"A": "pha", "B": "cal", "C": "dith2"},     "gd2"),
 ]
 LOGIC_SHARED = ["cal", "phs", "pha"]
+UNPAIRED     = {"samp"}       # the switches make their own complement
 
 
 def draw_logic(lib):
-    std = std_cells(lib, ["tapvpwrvgnd_1", "and2b_1", "and2_1", "and3_1", "inv_1"])
+    std = std_cells(lib, ["tapvpwrvgnd_1", "and2b_2", "and2_1", "and3_1", "inv_1"])
     sheet = BootSheet("mdac1_logic")
     tracks = {net: 3.45 + i * BOOT_PITCH for i, net in enumerate(LOGIC_SHARED)}
     top = tracks[LOGIC_SHARED[-1]] + 1.0
@@ -1205,14 +1215,16 @@ def draw_logic(lib):
         sheet.edge_pin(output, out[0] - PIN / 2, bottom, out[0] + PIN / 2, bottom + PIN, "bottom")
         x += WIDTH[kind]
 
-        sheet.place(std["sky130_fd_sc_hd__inv_1"], x, 0)
-        a = access(sheet, "inv_1", x, 0, "A")
-        sheet.rect(MET1, out[0], out[1] - 0.16, a[0], a[1] + 0.16)
-        y = access(sheet, "inv_1", x, 0, "Y")
-        sheet.via1(*y)
-        sheet.drop(y[0], bottom, y[1])
-        sheet.edge_pin(output + "b", y[0] - PIN / 2, bottom, y[0] + PIN / 2, bottom + PIN, "bottom")
-        x += WIDTH["inv_1"]
+        if output not in UNPAIRED:
+            sheet.place(std["sky130_fd_sc_hd__inv_1"], x, 0)
+            a = access(sheet, "inv_1", x, 0, "A")
+            sheet.rect(MET1, out[0], out[1] - 0.16, a[0], a[1] + 0.16)
+            y = access(sheet, "inv_1", x, 0, "Y")
+            sheet.via1(*y)
+            sheet.drop(y[0], bottom, y[1])
+            sheet.edge_pin(output + "b", y[0] - PIN / 2, bottom, y[0] + PIN / 2, bottom + PIN,
+                           "bottom")
+            x += WIDTH["inv_1"]
         x = tap(x)
     supply = x - 0.23
 
@@ -1620,11 +1632,11 @@ def draw_array(lib, generated):
 
 SUM_X     = -80.0       # summing-node risers, between ota1 and the array
 SUM_GAP   = 2.5
-BOOT_X    = -112.0
-BOOT_STEP = 69.0
+BOOT_X    = -115.8
+BOOT_STEP = 70.8
 LOGIC_X   = 97.0
 EDGE_X    = 145.0
-SHARED    = {"vssa": 137.2, "vdda": 138.7, "pd": 140.0, "samp": 140.6, "sampb": 141.2,
+SHARED    = {"vssa": 137.2, "vdda": 138.7, "pd": 140.0, "samp": 140.6,
              "phs": 141.8, "phsb": 142.4, "vcm": 143.0}
 POWER     = ("vssa", "vdda")
 
@@ -1640,10 +1652,10 @@ ROW_PITCH = 0.8
 NEAR      = 0.6
 
 # bootsw left-edge feeds: riser offset west of the cell, pin
-FEEDS     = [(0.6, "in"), (1.2, "vdda"), (1.8, "pd"), (2.4, "phi1"), (3.0, "phi1b")]
-FEED_NET  = {"vdda": "vdda", "pd": "pd", "phi1": "samp", "phi1b": "sampb"}
+FEEDS     = [(0.5, "in"), (1.0, "vdda"), (1.5, "pd"), (2.0, "phi1")]
+FEED_NET  = {"vdda": "vdda", "pd": "pd", "phi1": "samp"}
 
-LOGIC_OUT   = ["vssa", "samp", "sampb", "csamp", "csampb", "gdp", "gdpb", "gdz", "gdzb",
+LOGIC_OUT   = ["vssa", "samp", "csamp", "csampb", "gdp", "gdpb", "gdz", "gdzb",
                "gdn", "gdnb", "gd0", "gd0b", "gd1", "gd1b", "gd2", "gd2b"]
 LOGIC_PORTS = ["cal", "dp", "dz", "dn", "dith0", "dith1", "dith2"]
 NORTH_PORTS = ["fbp", "vcm", "refp", "refn", "phse", "phseb", "pha", "phab", "phs", "phsb",
