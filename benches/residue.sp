@@ -85,31 +85,59 @@ rdith2 low dither2 1k
 rcal2 low cal2 1k
 
 * ----------------------------------------------------------------------------
-* Input, five levels a comparator segment, one a clock from period 2
+* Input, 14 levels an outer segment, 11 the middle one, a level a clock
 * ----------------------------------------------------------------------------
 
+* The sub-ADC's taps sit at +-0.15 V, but in this bench its decisions turn
+* between +-0.16 and +-0.17 V (ss_hot_low against tt, ss_cold, ff_hot and
+* ff_hot_low). The middle segment ends at +-0.14 V and the outer ones start
+* at +-0.18 V, so every level lies at least 10 mV from both.
 vinp inpd 0 pwl(
-+ 0 {0.9+(-0.60000)/2}  560n {0.9+(-0.60000)/2}  561n {0.9+(-0.49500)/2}  760n {0.9+(-0.49500)/2}
-+ 761n {0.9+(-0.39000)/2}  960n {0.9+(-0.39000)/2}  961n {0.9+(-0.28500)/2}  1160n {0.9+(-0.28500)/2}
-+ 1161n {0.9+(-0.18000)/2}  1360n {0.9+(-0.18000)/2}  1361n {0.9+(-0.12000)/2}  1560n {0.9+(-0.12000)/2}
-+ 1561n {0.9+(-0.06000)/2}  1760n {0.9+(-0.06000)/2}  1761n {0.9+(+0.00000)/2}  1960n {0.9+(+0.00000)/2}
-+ 1961n {0.9+(+0.06000)/2}  2160n {0.9+(+0.06000)/2}  2161n {0.9+(+0.12000)/2}  2360n {0.9+(+0.12000)/2}
-+ 2361n {0.9+(+0.18000)/2}  2560n {0.9+(+0.18000)/2}  2561n {0.9+(+0.28500)/2}  2760n {0.9+(+0.28500)/2}
-+ 2761n {0.9+(+0.39000)/2}  2960n {0.9+(+0.39000)/2}  2961n {0.9+(+0.49500)/2}  3160n {0.9+(+0.49500)/2}
-+ 3161n {0.9+(+0.60000)/2}
++ 0 {0.9+(-0.60000)/2}  560n {0.9+(-0.60000)/2}  561n {0.9+(-0.56769)/2}  760n {0.9+(-0.56769)/2}
++ 761n {0.9+(-0.53538)/2}  960n {0.9+(-0.53538)/2}  961n {0.9+(-0.50308)/2}  1160n {0.9+(-0.50308)/2}
++ 1161n {0.9+(-0.47077)/2}  1360n {0.9+(-0.47077)/2}  1361n {0.9+(-0.43846)/2}  1560n {0.9+(-0.43846)/2}
++ 1561n {0.9+(-0.40615)/2}  1760n {0.9+(-0.40615)/2}  1761n {0.9+(-0.37385)/2}  1960n {0.9+(-0.37385)/2}
++ 1961n {0.9+(-0.34154)/2}  2160n {0.9+(-0.34154)/2}  2161n {0.9+(-0.30923)/2}  2360n {0.9+(-0.30923)/2}
++ 2361n {0.9+(-0.27692)/2}  2560n {0.9+(-0.27692)/2}  2561n {0.9+(-0.24462)/2}  2760n {0.9+(-0.24462)/2}
++ 2761n {0.9+(-0.21231)/2}  2960n {0.9+(-0.21231)/2}  2961n {0.9+(-0.18000)/2}  3160n {0.9+(-0.18000)/2}
++ 3161n {0.9+(-0.14000)/2}  3360n {0.9+(-0.14000)/2}  3361n {0.9+(-0.11200)/2}  3560n {0.9+(-0.11200)/2}
++ 3561n {0.9+(-0.08400)/2}  3760n {0.9+(-0.08400)/2}  3761n {0.9+(-0.05600)/2}  3960n {0.9+(-0.05600)/2}
++ 3961n {0.9+(-0.02800)/2}  4160n {0.9+(-0.02800)/2}  4161n {0.9+(+0.00000)/2}  4360n {0.9+(+0.00000)/2}
++ 4361n {0.9+(+0.02800)/2}  4560n {0.9+(+0.02800)/2}  4561n {0.9+(+0.05600)/2}  4760n {0.9+(+0.05600)/2}
++ 4761n {0.9+(+0.08400)/2}  4960n {0.9+(+0.08400)/2}  4961n {0.9+(+0.11200)/2}  5160n {0.9+(+0.11200)/2}
++ 5161n {0.9+(+0.14000)/2}  5360n {0.9+(+0.14000)/2}  5361n {0.9+(+0.18000)/2}  5560n {0.9+(+0.18000)/2}
++ 5561n {0.9+(+0.21231)/2}  5760n {0.9+(+0.21231)/2}  5761n {0.9+(+0.24462)/2}  5960n {0.9+(+0.24462)/2}
++ 5961n {0.9+(+0.27692)/2}  6160n {0.9+(+0.27692)/2}  6161n {0.9+(+0.30923)/2}  6360n {0.9+(+0.30923)/2}
++ 6361n {0.9+(+0.34154)/2}  6560n {0.9+(+0.34154)/2}  6561n {0.9+(+0.37385)/2}  6760n {0.9+(+0.37385)/2}
++ 6761n {0.9+(+0.40615)/2}  6960n {0.9+(+0.40615)/2}  6961n {0.9+(+0.43846)/2}  7160n {0.9+(+0.43846)/2}
++ 7161n {0.9+(+0.47077)/2}  7360n {0.9+(+0.47077)/2}  7361n {0.9+(+0.50308)/2}  7560n {0.9+(+0.50308)/2}
++ 7561n {0.9+(+0.53538)/2}  7760n {0.9+(+0.53538)/2}  7761n {0.9+(+0.56769)/2}  7960n {0.9+(+0.56769)/2}
++ 7961n {0.9+(+0.60000)/2}
 + )
 vinn innd 0 pwl(
-+ 0 {0.9-(-0.60000)/2}  560n {0.9-(-0.60000)/2}  561n {0.9-(-0.49500)/2}  760n {0.9-(-0.49500)/2}
-+ 761n {0.9-(-0.39000)/2}  960n {0.9-(-0.39000)/2}  961n {0.9-(-0.28500)/2}  1160n {0.9-(-0.28500)/2}
-+ 1161n {0.9-(-0.18000)/2}  1360n {0.9-(-0.18000)/2}  1361n {0.9-(-0.12000)/2}  1560n {0.9-(-0.12000)/2}
-+ 1561n {0.9-(-0.06000)/2}  1760n {0.9-(-0.06000)/2}  1761n {0.9-(+0.00000)/2}  1960n {0.9-(+0.00000)/2}
-+ 1961n {0.9-(+0.06000)/2}  2160n {0.9-(+0.06000)/2}  2161n {0.9-(+0.12000)/2}  2360n {0.9-(+0.12000)/2}
-+ 2361n {0.9-(+0.18000)/2}  2560n {0.9-(+0.18000)/2}  2561n {0.9-(+0.28500)/2}  2760n {0.9-(+0.28500)/2}
-+ 2761n {0.9-(+0.39000)/2}  2960n {0.9-(+0.39000)/2}  2961n {0.9-(+0.49500)/2}  3160n {0.9-(+0.49500)/2}
-+ 3161n {0.9-(+0.60000)/2}
++ 0 {0.9-(-0.60000)/2}  560n {0.9-(-0.60000)/2}  561n {0.9-(-0.56769)/2}  760n {0.9-(-0.56769)/2}
++ 761n {0.9-(-0.53538)/2}  960n {0.9-(-0.53538)/2}  961n {0.9-(-0.50308)/2}  1160n {0.9-(-0.50308)/2}
++ 1161n {0.9-(-0.47077)/2}  1360n {0.9-(-0.47077)/2}  1361n {0.9-(-0.43846)/2}  1560n {0.9-(-0.43846)/2}
++ 1561n {0.9-(-0.40615)/2}  1760n {0.9-(-0.40615)/2}  1761n {0.9-(-0.37385)/2}  1960n {0.9-(-0.37385)/2}
++ 1961n {0.9-(-0.34154)/2}  2160n {0.9-(-0.34154)/2}  2161n {0.9-(-0.30923)/2}  2360n {0.9-(-0.30923)/2}
++ 2361n {0.9-(-0.27692)/2}  2560n {0.9-(-0.27692)/2}  2561n {0.9-(-0.24462)/2}  2760n {0.9-(-0.24462)/2}
++ 2761n {0.9-(-0.21231)/2}  2960n {0.9-(-0.21231)/2}  2961n {0.9-(-0.18000)/2}  3160n {0.9-(-0.18000)/2}
++ 3161n {0.9-(-0.14000)/2}  3360n {0.9-(-0.14000)/2}  3361n {0.9-(-0.11200)/2}  3560n {0.9-(-0.11200)/2}
++ 3561n {0.9-(-0.08400)/2}  3760n {0.9-(-0.08400)/2}  3761n {0.9-(-0.05600)/2}  3960n {0.9-(-0.05600)/2}
++ 3961n {0.9-(-0.02800)/2}  4160n {0.9-(-0.02800)/2}  4161n {0.9-(+0.00000)/2}  4360n {0.9-(+0.00000)/2}
++ 4361n {0.9-(+0.02800)/2}  4560n {0.9-(+0.02800)/2}  4561n {0.9-(+0.05600)/2}  4760n {0.9-(+0.05600)/2}
++ 4761n {0.9-(+0.08400)/2}  4960n {0.9-(+0.08400)/2}  4961n {0.9-(+0.11200)/2}  5160n {0.9-(+0.11200)/2}
++ 5161n {0.9-(+0.14000)/2}  5360n {0.9-(+0.14000)/2}  5361n {0.9-(+0.18000)/2}  5560n {0.9-(+0.18000)/2}
++ 5561n {0.9-(+0.21231)/2}  5760n {0.9-(+0.21231)/2}  5761n {0.9-(+0.24462)/2}  5960n {0.9-(+0.24462)/2}
++ 5961n {0.9-(+0.27692)/2}  6160n {0.9-(+0.27692)/2}  6161n {0.9-(+0.30923)/2}  6360n {0.9-(+0.30923)/2}
++ 6361n {0.9-(+0.34154)/2}  6560n {0.9-(+0.34154)/2}  6561n {0.9-(+0.37385)/2}  6760n {0.9-(+0.37385)/2}
++ 6761n {0.9-(+0.40615)/2}  6960n {0.9-(+0.40615)/2}  6961n {0.9-(+0.43846)/2}  7160n {0.9-(+0.43846)/2}
++ 7161n {0.9-(+0.47077)/2}  7360n {0.9-(+0.47077)/2}  7361n {0.9-(+0.50308)/2}  7560n {0.9-(+0.50308)/2}
++ 7561n {0.9-(+0.53538)/2}  7760n {0.9-(+0.53538)/2}  7761n {0.9-(+0.56769)/2}  7960n {0.9-(+0.56769)/2}
++ 7961n {0.9-(+0.60000)/2}
 + )
-rinp inpd inp 50
-rinn innd inn 50
+rinp inpd inp 100
+rinn innd inn 100
 
 * ----------------------------------------------------------------------------
 * Stage 1 under test
@@ -142,8 +170,8 @@ cload2n o2n 0 300f
 * tenth of the default; at 1e-3 the residue scatters by 1.4 mV from point to
 * point. KLU and a 1 ns step limit keep the run short.
 .options klu reltol=1e-4
-.tran 0.1n 3.42u 0 1n
-.save v(clk) v(inp) v(inn) v(o1p) v(o1n) v(dp) v(dn) v(refp3) v(refn3) v(vdda)
+.tran 0.1n 8.23u 0 1n
+.save v(clk) v(phi2e) v(inp) v(inn) v(o1p) v(o1n) v(dp) v(dn) v(refp3) v(refn3) v(vdda)
 
 .control
 set wr_singlescale
@@ -151,16 +179,16 @@ set wr_vecnames
 run
 rusage all
 let vrefbev = v(refp3) - v(refn3)
-meas tran vrefbe  avg vrefbev from=0.5u to=3.4u
-meas tran vddmean avg v(vdda) from=0.5u to=3.4u
+meas tran vrefbe  avg vrefbev from=0.5u to=8.2u
+meas tran vddmean avg v(vdda) from=0.5u to=8.2u
 echo "vdd $&vddmean"   > residue.txt
 echo "vref_be $&vrefbe" >> residue.txt
-echo "inputs 15"       >> residue.txt
+echo "inputs 39"       >> residue.txt
 echo "first 3"         >> residue.txt
 let residue = v(o1p) - v(o1n)
 let vind = v(inp) - v(inn)
-linearize v(clk) vind residue v(dp) v(dn)
-wrdata sweep.txt v(clk) vind residue v(dp) v(dn)
+linearize v(clk) v(phi2e) vind residue v(dp) v(dn)
+wrdata sweep.txt v(clk) v(phi2e) vind residue v(dp) v(dn)
 .endc
 
 .end

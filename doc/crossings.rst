@@ -314,3 +314,12 @@ hold that case. The back-end loop gain reads 51.55 dB at ss_hot_low against
 settles at -11.3 mV at ff_hot_low, so ``cm_start`` reads 99 there (5
 clocks at 5 uA). Both are listed in ``signoff/pending`` with their
 figures.
+
+The residue bench joined the crossings later and was run at ss_hot_low
+only, where the stage-1 residue misses its row: its largest distance from
+the line of its segment is 1.63 mV at D = -1 and 1.46 mV at D = +1,
+against 1.2 mV, and 0.05 mV at D = 0. Both outer distances sit at the
+full-scale end of the segment, where the stage-1 output swings to 0.6 V,
+and the rest of each outer segment bows within 0.62 mV of its line. The row
+``residue`` of ``signoff/crossings.toml`` holds this case, and it is
+listed in ``signoff/pending``.

@@ -185,63 +185,6 @@ def test_powerdown_figures(tmp_path, capsys):
     assert float(printed["pin_excursion_mv"]) == pytest.approx(10)
 
 
-def write_residue_run(path, inputs, step, dither_step, calstart, periods, bow=0.0, vdd=1.8):
-    """A stage-1 run: the input of period p is converted and its residue shown through the next phi2."""
-    time = np.arange(0, 10e-9 + periods * 200e-9, 0.5e-9)
-    start = 10e-9
-    clock = np.where((time >= start) & (np.mod(time - start, 200e-9) < 100e-9), vdd, 0.0)
-    period = np.floor((time - start) / 200e-9).astype(int)
-    vind, residue, dp, dn = (np.zeros_like(time) for _ in range(4))
-    for p in range(periods):
-        held = (time >= start + p * 200e-9 - 50e-9) & (time < start + (p + 1) * 200e-9 - 50e-9)
-        vin = inputs[p] if p < len(inputs) else 0.15
-        vind[held] = vin
-        now = period == p
-        if calstart <= p < calstart + 6:
-            forced = (p - calstart) % 2 == 1 and p < calstart + 4
-            out = 0.3 - (step if forced else 0.0) + (dither_step if p == calstart + 5 else 0.0)
-            decision = 1 if forced else 0
-        else:
-            decision = 1 if vin > 0.15 else (-1 if vin < -0.15 else 0)
-            out = 2 * vin - decision * 0.6 + bow * (abs(vin) < 0.03)
-        residue[now] = out
-        dp[now] = vdd * (decision == 1)
-        dn[now] = vdd * (decision == -1)
-    rows = np.column_stack([time, clock, vind, residue, dp, dn])
-    with open(path, "w") as handle:
-        handle.write("time v(clk) vind residue v(dp) v(dn)\n")
-        np.savetxt(handle, rows, fmt="%.9e")
-
-
-RESIDUE_LEVELS = [-0.6, -0.495, -0.39, -0.285, -0.18, -0.12, -0.06, 0.0, 0.06, 0.12, 0.18, 0.285, 0.39, 0.495, 0.6]
-
-
-def test_residue_figures(tmp_path, capsys):
-    inputs = [RESIDUE_LEVELS[0]] * 2 + RESIDUE_LEVELS
-    write_residue_run(tmp_path / "sweep.txt", inputs, 0.6, 0.0, 99, 19)
-    (tmp_path / "residue.txt").write_text("vdd 1.8\nvref_be 0.6\ninputs 15\nfirst 3\n")
-    assert post.main(["residue", "--dir", str(tmp_path)]) == 0
-    printed = figures(capsys)
-    assert float(printed["error_mv"]) < 1e-3
-    assert float(printed["settle_error_pct"]) < 1e-6
-
-
-def test_residue_with_a_bent_segment(tmp_path, capsys):
-    inputs = [RESIDUE_LEVELS[0]] * 2 + RESIDUE_LEVELS
-    # 2 mV on the input at zero, against a line through five points
-    write_residue_run(tmp_path / "sweep.txt", inputs, 0.6, 0.0, 99, 19, bow=0.002)
-    (tmp_path / "residue.txt").write_text("vdd 1.8\nvref_be 0.6\ninputs 15\nfirst 3\n")
-    assert post.main(["residue", "--dir", str(tmp_path)]) == 0
-    assert 1.2 < float(figures(capsys)["error_mv"]) < 2.0
-
-
-def test_residue_short_sweep_fails(tmp_path):
-    inputs = [RESIDUE_LEVELS[0]] * 2 + RESIDUE_LEVELS
-    write_residue_run(tmp_path / "sweep.txt", inputs, 0.6, 0.0, 99, 12)
-    (tmp_path / "residue.txt").write_text("vdd 1.8\nvref_be 0.6\ninputs 15\nfirst 3\n")
-    assert post.main(["residue", "--dir", str(tmp_path)]) == 1
-
-
 def write_cal_run(path, step1, step2, dither1=0.0, dither2=0.0, calstart=2, periods=7, vdd=1.8,
                   wrong=None):
     """Stages 1 and 2 in cal as the calstages fixture runs them.

@@ -1,12 +1,17 @@
 # ============================================================================
-# test_residue.py   residue straightness, DAC step and trim span
+# test_residue.py   residue straightness, its bench read-out, DAC step, trim span
 # ============================================================================
+
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from yamrefpipe import residue
-from yamrefpipe.waves import MeasurementError
+from yamrefpipe import post, residue
+from yamrefpipe.waves import MeasurementError, read_table
+
+CASES = Path(__file__).parent / "cases"
 
 VREF = 0.6
 INPUTS = np.linspace(-0.6, 0.6, 30)
@@ -63,3 +68,101 @@ def test_sparse_segment_fails():
 def test_bad_decision_fails():
     with pytest.raises(MeasurementError):
         residue.segment_errors(INPUTS, RESIDUES, DECISIONS * 2)
+
+
+# ----------------------------------------------------------------------------
+# Residue bench read-out
+# ----------------------------------------------------------------------------
+
+# The sweep case holds 12 levels after two warm-up conversions. phi2e falls
+# 1.0, 1.6, 2.2 and 1.3 ns after successive rising clock edges, and the
+# residue reaches its planted value only at that fall. Each segment's four
+# residues sit off its line by +a, -a, -a, +a (0.3, 0.1 and 0.8 mV for D = -1,
+# 0 and +1), and 10 ns before the fall by +0.12 mV, except one by -0.3 mV.
+# The warm-up conversions sit 4 mV off their line and move 5 mV in the last 10 ns.
+SWEEP = CASES / "residue_sweep.txt"
+SCALARS = CASES / "residue_scalars.txt"
+FIRST_FALLS = [11.0e-9, 211.6e-9, 412.2e-9, 611.3e-9]
+
+
+def bench_folder(folder, sweep=None, scalars=None):
+    """A bench folder holding the sweep case, with its table altered by sweep and its scalars replaced."""
+    table = read_table(SWEEP)
+    if sweep:
+        sweep(table)
+    with open(folder / "sweep.txt", "w") as handle:
+        handle.write(" ".join(table) + "\n")
+        np.savetxt(handle, np.column_stack(list(table.values())), fmt="%.12e")
+    (folder / "residue.txt").write_text(scalars if scalars is not None else SCALARS.read_text())
+    return folder
+
+
+def test_reads_at_each_fall_of_phi2e():
+    table = read_table(SWEEP)
+    time, clock = table["time"], table["v(clk)"]
+    falls = post.phase_falls(time, clock, table["v(phi2e)"], 1.8)
+    assert len(falls) == 15
+    assert falls[:4] == pytest.approx(FIRST_FALLS, abs=1e-12)
+
+
+def test_bench_figures(tmp_path, capsys):
+    assert post.main(["residue", "--dir", str(bench_folder(tmp_path))]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["error_mv"] == pytest.approx(0.8, rel=1e-3)
+    assert printed["error_dn_mv"] == pytest.approx(0.3, rel=1e-3)
+    assert printed["error_dz_mv"] == pytest.approx(0.1, rel=1e-3)
+    assert printed["error_dp_mv"] == pytest.approx(0.8, rel=1e-3)
+    assert printed["settle_error_pct"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_rising_phi2e_is_not_read(tmp_path):
+    def invert(table):
+        table["v(phi2e)"] = 1.8 - table["v(phi2e)"]
+    with pytest.raises(MeasurementError):
+        post.residue_bench(bench_folder(tmp_path, invert))
+
+
+def test_missing_fall_fails(tmp_path):
+    # phi2e held high through the fall after rising edge 6
+    def hold(table):
+        time = table["time"]
+        table["v(phi2e)"][(time > 1.2e-6) & (time < 1.32e-6)] = 1.8
+    with pytest.raises(MeasurementError, match="edge 6"):
+        post.residue_bench(bench_folder(tmp_path, hold))
+
+
+def test_run_ending_before_the_last_fall_fails(tmp_path):
+    def cut(table):
+        kept = table["time"] < 2.8105e-6
+        for name in table:
+            table[name] = table[name][kept]
+    with pytest.raises(MeasurementError, match="11 conversions"):
+        post.residue_bench(bench_folder(tmp_path, cut))
+
+
+def test_missing_phi2e_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="phi2e"):
+        post.residue_bench(bench_folder(tmp_path, lambda table: table.pop("v(phi2e)")))
+
+
+def test_garbled_sweep_fails(tmp_path):
+    shutil.copy(CASES / "residue_sweep_garbled.txt", tmp_path / "sweep.txt")
+    shutil.copy(SCALARS, tmp_path / "residue.txt")
+    with pytest.raises(MeasurementError):
+        post.residue_bench(tmp_path)
+
+
+def test_missing_sweep_fails(tmp_path):
+    shutil.copy(SCALARS, tmp_path / "residue.txt")
+    with pytest.raises(MeasurementError):
+        post.residue_bench(tmp_path)
+
+
+def test_missing_scalar_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="vref_be"):
+        post.residue_bench(bench_folder(tmp_path, scalars="vdd 1.8\ninputs 12\nfirst 3\n"))
+
+
+def test_failed_bench_exits_non_zero(tmp_path):
+    assert post.main(["residue", "--dir", str(bench_folder(tmp_path, lambda table: table.pop("vind")))]) == 1

@@ -12,7 +12,7 @@ mkdir -p "$out"
 
 # Benches named on the command line, all of them by default
 benches=("$@")
-[ ${#benches[@]} -gt 0 ] || benches=(loop refbuf startup comparator clock bias trim trimspan powerdown wakedecap)
+[ ${#benches[@]} -gt 0 ] || benches=(loop refbuf startup comparator clock bias trim residue trimspan powerdown wakedecap)
 
 # bench, corner and optional parameter, one run a line
 for bench in "${benches[@]}"; do

@@ -52,7 +52,7 @@ SETTLE_STEP_MIN = 0.1
 TRANSFER = [(-0.60, -1), (-0.30, -1), (-0.15, -1), (-0.15, 0), (0.00, 0), (0.15, 0),
             (0.15, 1), (0.30, 1), (0.60, 1)]
 
-# five levels a comparator segment, as in the residue bench
+# five levels a comparator segment
 RESIDUE_LEVELS = [-0.600, -0.495, -0.390, -0.285, -0.180, -0.120, -0.060, 0.000,
                   0.060, 0.120, 0.180, 0.285, 0.390, 0.495, 0.600]
 

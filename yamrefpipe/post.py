@@ -93,36 +93,73 @@ def wake_bench(folder):
     }
 
 
-def sample_residues(table, vdd, before):
-    """Residue, input and decision at each rising clock edge, taken 'before' seconds ahead of it.
+def phase_falls(time, clock, phase, vdd):
+    """The fall of a phase within half a period after each rising clock edge.
 
-    The residue of the conversion sampled in period p is read at rising edge
-    p + 1, with edge 0 the first rising edge of the run.
+    A run that ends before the fall after its last edge loses that edge.
+    """
+    rising = capture.crossings(time, clock, vdd / 2, +1)
+    falls = capture.crossings(time, phase, vdd / 2, -1)
+    if len(rising) < 2:
+        raise MeasurementError("the clock rises fewer than twice")
+    half = np.median(np.diff(rising)) / 2
+    found = []
+    for edge, when in enumerate(rising):
+        inside = falls[(falls > when) & (falls <= when + half)]
+        if len(inside) == 0 and edge == len(rising) - 1 and time[-1] < when + half:
+            break
+        if len(inside) != 1:
+            raise MeasurementError(f"the phase falls {len(inside)} times in the half period after "
+                                   f"rising clock edge {edge}, not once")
+        found.append(inside[0])
+    return np.array(found)
+
+
+def sample_residues(table, vdd, before=0.0):
+    """Residue, input and decision at each fall of phi2e, taken 'before' seconds ahead of it.
+
+    Stage 2 keeps what stage 1 shows when phi2e falls and its bottom-plate
+    switch opens. The residue of the conversion sampled in period p is read
+    at the fall after rising edge p + 1, edge 0 being the first rising edge
+    of the run. Its input is the one at the clock's fall before, where
+    stage 1's sampling ends.
     """
     time, clock = column(table, "time"), column(table, "v(clk)")
-    rising = capture.crossings(time, clock, vdd / 2, +1)
-    at = rising - before
+    reads = phase_falls(time, clock, column(table, "v(phi2e)"), vdd)
+    at = reads - before
     out = np.interp(at, time, column(table, "residue"))
-    held = np.interp(at - 100e-9, time, column(table, "vind"))
+    ends = capture.crossings(time, clock, vdd / 2, -1)
+    held = np.full(len(reads), np.nan)
+    for index, when in enumerate(reads):
+        earlier = ends[ends < when]
+        if len(earlier):
+            held[index] = np.interp(earlier[-1], time, column(table, "vind"))
     decision = (np.interp(at, time, column(table, "v(dp)")) > vdd / 2).astype(int) \
         - (np.interp(at, time, column(table, "v(dn)")) > vdd / 2).astype(int)
-    return rising, out, held, decision
+    return out, held, decision
 
 
 def residue_bench(folder):
     scalars = read_scalars(folder / "residue.txt")
-    vdd, count = scalars["vdd"], int(scalars["inputs"])
+    missing = {"vdd", "vref_be", "inputs", "first"} - set(scalars)
+    if missing:
+        raise MeasurementError(f"residue.txt has no {', '.join(sorted(missing))}")
+    vdd, count, first = scalars["vdd"], int(scalars["inputs"]), int(scalars["first"])
     table = read_table(folder / "sweep.txt")
-    _, settled, inputs, decisions = sample_residues(table, vdd, SAMPLE_BEFORE)
-    _, early, _, _ = sample_residues(table, vdd, SAMPLE_BEFORE + SETTLE_BEFORE)
-    first = int(scalars["first"])
+    settled, inputs, decisions = sample_residues(table, vdd)
+    early, _, _ = sample_residues(table, vdd, SETTLE_BEFORE)
     chosen = slice(first, first + count)
     if len(settled[chosen]) != count:
         raise MeasurementError(f"the sweep holds {len(settled[chosen])} conversions, not {count}")
-    error = residue.worst_segment_error(inputs[chosen], settled[chosen], decisions[chosen])
+    if not np.all(np.isfinite(inputs[chosen])):
+        raise MeasurementError("a conversion has no clock fall before it to hold its input")
+    errors = residue.segment_errors(inputs[chosen], settled[chosen], decisions[chosen])
     settling = np.max(np.abs(early[chosen] - settled[chosen]))
     return {
-        "error_mv": error * 1e3,
+        "error_mv":         max(errors.values()) * 1e3,
+        "error_dn_mv":      errors[-1] * 1e3,
+        "error_dz_mv":      errors[0] * 1e3,
+        "error_dp_mv":      errors[1] * 1e3,
         "settle_error_pct": 100 * settling / scalars["vref_be"],
     }
 
