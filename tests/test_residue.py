@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from yamrefpipe import post, residue
-from yamrefpipe.waves import MeasurementError, read_table
+from yamrefpipe.waves import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -74,20 +74,67 @@ def test_bad_decision_fails():
 # Residue bench read-out
 # ----------------------------------------------------------------------------
 
-# The sweep case holds 12 levels after two warm-up conversions. phi2e falls
-# 1.0, 1.6, 2.2 and 1.3 ns after successive rising clock edges, and the
-# residue reaches its planted value only at that fall. Each segment's four
-# residues sit off its line by +a, -a, -a, +a (0.3, 0.1 and 0.8 mV for D = -1,
-# 0 and +1), and 10 ns before the fall by +0.12 mV, except one by -0.3 mV.
-# The warm-up conversions sit 4 mV off their line and move 5 mV in the last 10 ns.
-SWEEP = CASES / "residue_sweep.txt"
+# The sweep case holds 12 levels after three warm-up conversions. phi2e falls
+# 1.0, 1.6, 2.2 and 1.3 ns after successive rising clock edges. Each
+# segment's four residues sit off its line by +a, -a, -a, +a (0.3, 0.1 and
+# 0.8 mV for D = -1, 0 and +1). Every residue is 0.12 mV short of its value
+# 10 ns before the clock edge, one 0.3 mV over it, and picks up 0.6 mV more
+# between the edge and the fall of phi2e, which is not settling. The warm-up
+# conversions sit 4 mV off their line and move 5 mV in the last 10 ns.
 SCALARS = CASES / "residue_scalars.txt"
 FIRST_FALLS = [11.0e-9, 211.6e-9, 412.2e-9, 611.3e-9]
+PERIOD = 200e-9
+KICK = 0.6e-3
+
+
+def sweep_case():
+    """The sweep case as the bench's wrdata columns."""
+    levels = [(-1, x) for x in (-0.6, -0.5, -0.4, -0.3)] + \
+             [(0, x) for x in (-0.1, -1 / 30, 1 / 30, 0.1)] + \
+             [(1, x) for x in (0.3, 0.4, 0.5, 0.6)]
+    offsets = {-1: 0.3e-3, 0: 0.1e-3, 1: 0.8e-3}
+    conversions = [(-1, -0.6, 4e-3, 5e-3)] * 3
+    for index, (decision, level) in enumerate(levels):
+        sign = 1 if index % 4 in (0, 3) else -1
+        conversions.append((decision, level, sign * offsets[decision], -0.3e-3 if index == 5 else 0.12e-3))
+
+    ns = 1e-9
+    clock, phase, residue, inputs, plus, minus = ([], [], [], [], [], [])
+    phase.append((0.0, 1.8))
+    for k, (decision, level, offset, settle) in enumerate(conversions):
+        edge = 10 * ns + k * PERIOD
+        fall = edge + [1.0, 1.6, 2.2, 1.3][k % 4] * ns
+        value = 2 * level - decision * VREF + offset
+        clock += [(edge - 0.25 * ns, 0.0), (edge + 0.25 * ns, 1.8),
+                  (edge + 99.75 * ns, 1.8), (edge + 100.25 * ns, 0.0)]
+        phase += [(fall - 0.2 * ns, 1.8), (fall + 0.2 * ns, 0.0),
+                  (edge + 101.8 * ns, 0.0), (edge + 102.2 * ns, 1.8)]
+        if k > 0:
+            residue += [(edge - 99.5 * ns, 0.0), (edge - 97 * ns, value - 0.01)]
+        residue += [(edge - 10 * ns, value - settle), (edge, value),
+                    (fall - 0.4 * ns, value + KICK), (fall + 0.5 * ns, value + KICK),
+                    (fall + 1.5 * ns, 0.0)]
+        start = edge - PERIOD + 1 * ns if k > 0 else 0.0
+        inputs += [(start, level), (edge + 0.9 * ns, level)]
+        strobe = edge - 96 * ns if k > 0 else 0.0
+        plus += [(strobe, 1.8 * (decision == 1)), (edge + 103.9 * ns, 1.8 * (decision == 1))]
+        minus += [(strobe, 1.8 * (decision == -1)), (edge + 103.9 * ns, 1.8 * (decision == -1))]
+    stop = 10 * ns + len(conversions) * PERIOD - 150 * ns
+
+    waves = {"v(clk)": [(0.0, 0.0)] + clock, "v(phi2e)": phase, "vind": inputs,
+             "residue": residue, "v(dp)": plus, "v(dn)": minus}
+    time = np.unique(np.concatenate([[t for t, _ in points] for points in waves.values()]))
+    time = time[(time >= 0) & (time <= stop)]
+    table = {"time": time}
+    for name, points in waves.items():
+        at, value = np.array(points).T
+        table[name] = np.interp(time, at, value)
+    return table
 
 
 def bench_folder(folder, sweep=None, scalars=None):
     """A bench folder holding the sweep case, with its table altered by sweep and its scalars replaced."""
-    table = read_table(SWEEP)
+    table = sweep_case()
     if sweep:
         sweep(table)
     with open(folder / "sweep.txt", "w") as handle:
@@ -98,7 +145,7 @@ def bench_folder(folder, sweep=None, scalars=None):
 
 
 def test_reads_at_each_fall_of_phi2e():
-    table = read_table(SWEEP)
+    table = sweep_case()
     time, clock = table["time"], table["v(clk)"]
     falls = post.phase_falls(time, clock, table["v(phi2e)"], 1.8)
     assert len(falls) == 15

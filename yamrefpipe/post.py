@@ -139,6 +139,21 @@ def sample_residues(table, vdd, before=0.0):
     return out, held, decision
 
 
+def amplification_ends(table, vdd, count):
+    """Residue at the first count rising clock edges, where stage 1's amplification ends, and SETTLE_BEFORE ahead.
+
+    Settling ends at the clock edge. Between it and the fall of phi2e the
+    falling phase's own edge couples a few tenths of a mV into the residue,
+    an offset that is not settling.
+    """
+    time = column(table, "time")
+    rising = capture.crossings(time, column(table, "v(clk)"), vdd / 2, +1)[:count]
+    if len(rising) != count:
+        raise MeasurementError(f"the clock rises {len(rising)} times, not {count}")
+    out = column(table, "residue")
+    return np.interp(rising, time, out), np.interp(rising - SETTLE_BEFORE, time, out)
+
+
 def residue_bench(folder):
     scalars = read_scalars(folder / "residue.txt")
     missing = {"vdd", "vref_be", "inputs", "first"} - set(scalars)
@@ -147,14 +162,14 @@ def residue_bench(folder):
     vdd, count, first = scalars["vdd"], int(scalars["inputs"]), int(scalars["first"])
     table = read_table(folder / "sweep.txt")
     settled, inputs, decisions = sample_residues(table, vdd)
-    early, _, _ = sample_residues(table, vdd, SETTLE_BEFORE)
+    end, early = amplification_ends(table, vdd, len(settled))
     chosen = slice(first, first + count)
     if len(settled[chosen]) != count:
         raise MeasurementError(f"the sweep holds {len(settled[chosen])} conversions, not {count}")
     if not np.all(np.isfinite(inputs[chosen])):
         raise MeasurementError("a conversion has no clock fall before it to hold its input")
     errors = residue.segment_errors(inputs[chosen], settled[chosen], decisions[chosen])
-    settling = np.max(np.abs(early[chosen] - settled[chosen]))
+    settling = np.max(np.abs(early[chosen] - end[chosen]))
     return {
         "error_mv":         max(errors.values()) * 1e3,
         "error_dn_mv":      errors[-1] * 1e3,
