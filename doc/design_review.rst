@@ -311,7 +311,7 @@ finding is kept below with its fix and the run that covers it.
      - Bootstrapped switches held 1.8 V devices at up to 2.51 V.
      - serious
      - Boost PMOS gate pulled to the bottom plate, held cascode nodes,
-       break-before-make phases (failure 1.16).
+       break-before-make phases at both edges (failures 1.16 and 1.17).
      - Row ``switch_voltage`` at 1.95 V, stress bench, every corner.
    * - R5.3
      - The datasheet misstated trim_limit, the stage-2 pairs' dither, the
