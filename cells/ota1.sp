@@ -7,48 +7,48 @@
 * ----------------------------------------------------------------------------
 * Input pair and tail
 * ----------------------------------------------------------------------------
-XM1 fn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4     ; lvt for tail headroom at 0.9 V CM, gm/ID 16, 30 uA, gm 0.48 mS, 4 fingers as drawn
-XM2 fp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4     ; matched to XM1
-XM0 tail bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=24 ; 24 units, 60 uA, gm/ID 8
+XM1 fn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4     ; lvt for tail headroom at 0.9 V CM, gm/ID 18, 39 uA, gm 0.71 mS, 4 fingers as drawn
+XM2 fp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4     ; matched to XM1
+XM0 tail bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=24 ; 24 units, 80 uA, gm/ID 6.5
 
 * ----------------------------------------------------------------------------
 * Folding sources and cascodes
 * ----------------------------------------------------------------------------
 * Mirrored PMOS and sink devices are built of equal fingers (m) because
 * narrow-width effects make the current far from proportional to w.
-XM3 fp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3      ; 3 fingers of the vbp diode, 45 uA, gm/ID 5 for low folding noise
-XM4 fn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3      ; matched to XM3
-XM5 outp vbpc fp vdda sky130_fd_pr__pfet_01v8 w=3.25 l=0.5 ad=0.943 as=0.943 pd=7.08 ps=7.08 m=4 ; gm/ID 12, 15 uA, folding pole near 1 GHz, 4 fingers as drawn
-XM6 outn vbpc fn vdda sky130_fd_pr__pfet_01v8 w=3.25 l=0.5 ad=0.943 as=0.943 pd=7.08 ps=7.08 m=4 ; matched to XM5
-XM7 outp vbnc sp vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 ; gm/ID 12, 15 uA, output cascode, 2 fingers of XMR3
-XM8 outn vbnc sn vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 ; matched to XM7
-XM9 sp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98 m=2  ; long sink, 2 fingers, 15 uA, gm/ID 5, CMFB input
-XM10 sn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98 m=2 ; matched to XM9
+XM3 fp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4    ; 4 fingers of the vbp diode, 62 uA, gm/ID 8, VDSAT 0.21 V, so XM5 keeps 50 mV past VDSAT at 1.2 V out and 1.7 V
+XM4 fn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4    ; matched to XM3
+XM5 outp vbpc fp vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4     ; gm/ID 13, 23 uA, VDSAT 0.13 V, 4 fingers as drawn
+XM6 outn vbpc fn vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4     ; matched to XM5
+XM7 outp vbnc sp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4       ; gm/ID 15, 23 uA, output cascode, 4 fingers of XMR3
+XM8 outn vbnc sn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4       ; matched to XM7
+XM9 sp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4         ; long sink, 4 fingers, 23 uA, gm/ID 9, VDSAT 0.2 V, CMFB input
+XM10 sn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4        ; matched to XM9
 
 * ----------------------------------------------------------------------------
 * Bias branches
 * ----------------------------------------------------------------------------
-XMB0 bias bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 ; input diode, 2 units of 2.5 uA, gm/ID 8, pin near 0.8 V
-XMB1 vbp bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=6  ; 6 units, 15 uA for the vbp diode
-XMB2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58           ; one finger of XM3
-XMB3 vbpc bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 ; 2 units, 5 uA for the vbpc diode
-XMB4 vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78     ; dense diode, vbpc near 0.2 V
-XMB5 vbnc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58      ; about 6 uA from vbp at every scale
-XMB6 vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42    ; dense diode, vbnc near 1.2 V
+XMB0 bias bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 ; input diode, 2 units of 3.5 uA, pin near 0.8 V
+XMB1 vbp bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=5  ; 5 units, 17.5 uA for the vbp diode
+XMB2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58           ; one finger of XM3
+XMB3 vbpc bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 ; 2 units, 7 uA for the vbpc diode
+XMB4 vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; dense diode, its overdrive leaves XM3 about VDSAT plus 60 mV
+XMB5 vbnc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58    ; about 6 uA from vbp at every scale
+XMB6 vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42    ; dense diode, vbnc near 1.1 V, leaves XM9 about VDSAT plus 100 mV
 
 * ----------------------------------------------------------------------------
 * CMFB reference replica
 * ----------------------------------------------------------------------------
-* One output branch at half current with its folded current removed sets
-* vbref, the sink gate that puts the output CM at vcm. Each replica device
-* is whole fingers of the device it copies, drawn at the same width, so
-* narrow-width effects scale both alike.
-XMR1 rf vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58           ; one finger of XM3, 15 uA
-XMR2 vbref vbpc rf vdda sky130_fd_pr__pfet_01v8 w=3.25 l=0.5 ad=0.943 as=0.943 pd=7.08 ps=7.08 m=2 ; 2 fingers of XM5, 7.5 uA
-XMR3 vbref vbnc rs vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58     ; one finger of XM7, 7.5 uA
-XMR4 rs vbref vssa vssa sky130_fd_pr__nfet_01v8 w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98     ; one finger of XM9, cascoded diode
-XMR6 rf vcm rt vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58       ; one finger of XM1 at vcm, so its drain current tracks the pair
-XMR5 rt bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=3  ; 3 units, 7.5 uA, a quarter of the tail at the tail's drain voltage
+* One output branch at a quarter of its current, with its folded current
+* removed, sets vbref, the sink gate that puts the output CM at vcm. Each
+* replica device is one finger of the device it copies, at the same width,
+* so narrow-width effects scale both alike.
+XMR1 rf vbp vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58           ; one finger of XM3, 15.5 uA
+XMR2 vbref vbpc rf vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; one finger of XM5, 6 uA
+XMR3 vbref vbnc rs vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; one finger of XM7, 6 uA
+XMR4 rs vbref vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58            ; one finger of XM9, cascoded diode
+XMR6 rf vcm rt vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; one finger of XM1 at vcm, so its drain current tracks the pair
+XMR5 rt bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=3  ; 3 units, a quarter of one side of the tail at the tail's drain voltage
 
 * ----------------------------------------------------------------------------
 * Switched-capacitor CMFB
@@ -81,7 +81,7 @@ XPR4 rnb phi2b vbref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=
 * current from vbp has charged XCH past the NAND threshold, about five
 * clocks after bias returns, so the storage capacitors start charged right.
 XINVPD pd vssa vssa vdda vdda pdb sky130_fd_sc_hd__inv_1                                             ; pd complement
-XMH1 ramp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42         ; about 0.4 uA, sets the release delay
+XMH1 ramp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.122 as=0.122 pd=1.42 ps=1.42       ; about 0.45 uA, sets the release delay
 XMH2 ramp pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42       ; clears the delay in pd
 XCH ramp vssa sky130_fd_pr__cap_mim_m3_1     w=13.992 l=13.992                                       ; ramp to the NAND threshold in about 1 us
 XHOLD pdb ramp vssa vssa vdda vdda hold sky130_fd_sc_hd__nand2_1                                     ; hold at once in pd, late at release

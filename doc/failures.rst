@@ -164,6 +164,37 @@ is named.
    3.3 ns after phs falls, 0.7 ns before the next phase, and cm_start is
    6 clocks again (startup bench, extracted).
 
+1.18 Stage-1 residue bent by 1.6 mV at the ends of its swing.
+   At ss, 1.7 V and 70 C, with one output at 1.18 V and the other at
+   0.58 V, the cascodes XM5 and XM6 kept 0.105 V and XM7 and XM8 0.134 V,
+   while the sources XM3 and XM4 held 0.42 to 0.44 V and the sinks 0.45 to
+   0.48 V. XM3 ran at a VDSAT of 0.42 V and the sinks near it, so 1.7 V had
+   no room for both devices of either stack, and vbpc (0.12 V) and vbnc
+   (1.36 V) gave what there was to the sources and sinks. The open-loop
+   gain fell from 63 to 37 dB at the ends (scratch DC deck of ota1,
+   schematic), and the residue bent by 1.4 to 1.6 mV from its best line
+   against 1.2 mV (crossing ss_hot_low, residue read at the fall of
+   stage 2's phi2e). No stack device now needs more than 0.22 V: XM3 and
+   XM4 are 4 fingers of 5/0.5, XM5 and XM6 4/0.35, XM7 and XM8 2/0.5 and
+   the sinks 3/3, 4 fingers each, and a 1/1 XMB4 and a 1.5/0.5 XMB5 place
+   vbpc and vbnc so every device keeps 54 mV or more past VDSAT from 0.6
+   to 1.2 V out at ss, tt and ff, 1.7 and 1.9 V, 0 and 70 C (same deck).
+   The pair is 4/0.35 for 0.71 mS, which holds the input noise with the
+   wider sinks, the replica is a quarter of one side in single fingers,
+   and XMH1 is 2.5 um long to keep the release delay at the new vbp. At
+   the end of amplification, with the outputs at 1.18 and 0.59 V, the
+   least VDS - VDSAT reads 69, 74, 98 and 139 mV for the sources, PMOS
+   cascodes, NMOS cascodes and sinks at ss_hot_low and 75, 87, 135 and
+   91 mV at ff_hot_low (scratch residue deck, extracted). The residue
+   reads 0.057 and 0.037 mV from its best line at ss_hot_low and
+   ff_hot_low and 0.013 mV at tt, with settling at 0.0068, 0.0035 and
+   0.0072% (residue bench reading 1 ns before the clock edge, extracted).
+   gain1_db reads 56.9, 56.5 and 56.5 dB and pm1_deg 90.0, 95.1 and 88.9
+   at tt, ss_cold and ff_hot (extracted, loop). The output common mode
+   settles at 2.6, 3.0 and 3.1 mV at tt, ss_cold and ff_hot and -0.3 mV at
+   ff_hot_low, with cm_start at 5, 5, 5 and 6 clocks (extracted, startup),
+   which also closes failure 1.15.
+
 2. Comparators, clocks and bias
 -------------------------------
 

@@ -266,23 +266,20 @@ def tap(kind, channel=False):
 
 # The input pair is common-centroid in finger pairs, AABBBBAA, with a dummy
 # at each end whose gate and both sides sit on tail, so LVS drops it.
-PAIR = mos("XM1_XM2", "n", 3.0, 0.5,
+PAIR = mos("XM1_XM2", "n", 4.0, 0.35,
            ["tail", "tail", "fn", "tail", "fp", "tail", "fp", "tail", "fn", "tail", "tail"],
            ["tail", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "tail"], lvt=True)
 
 TAIL_QUARTER = ["vssa", "tail"] * 3 + ["vssa"]
 
+# XMR4 and XMR3 sit beside the sink and cascode they copy.
 BOTTOM_LEFT = [
     tap("p", channel=True),
-    mos("XMR4", "n", 1.7, 4.0, ["rs", "vssa"], ["vbref"]),
-    mos("XMR3", "n", 1.5, 0.5, ["vbref", "rs"], ["vbnc"]),
-    mos("XMR6", "n", 3.0, 0.5, ["rf", "rt"], ["vcm"], lvt=True),
-    mos("XMB6", "n", 0.42, 2.0, ["vbnc", "vssa"], ["vbnc"]),
-    mos("XMH2_XMP1", "n", 0.42, 0.15, ["ramp", "vssa", "bias"], ["pd", "pd"]),
-    mos("XMP2_XMP3", "n", 0.42, 0.15, ["vbref", "vssa", "vbnc"], ["pd", "pd"]),
-    tap("p"),
-    mos("XM9", "n", 1.7, 4.0, ["vssa", "sp", "vssa"], ["cmc", "cmc"]),
-    mos("XM7", "n", 1.5, 0.5, ["sp", "outp", "sp"], ["vbnc", "vbnc"]),
+    mos("XMR6", "n", 4.0, 0.35, ["rf", "rt"], ["vcm"], lvt=True),
+    mos("XMR4", "n", 3.0, 3.0, ["rs", "vssa"], ["vbref"]),
+    mos("XM9", "n", 3.0, 3.0, ["vssa", "sp", "vssa", "sp", "vssa"], ["cmc"] * 4),
+    mos("XM7", "n", 2.0, 0.5, ["sp", "outp", "sp", "outp", "sp"], ["vbnc"] * 4),
+    mos("XMR3", "n", 2.0, 0.5, ["vbref", "rs"], ["vbnc"]),
     mos("XM0_A", "n", 0.8, 2.0, TAIL_QUARTER, ["bias"] * 6),
     tap("p"),
     mos("XM0_B", "n", 0.8, 2.0, TAIL_QUARTER, ["bias"] * 6),
@@ -296,44 +293,48 @@ BOTTOM_RIGHT = [
     mos("XM0_C", "n", 0.8, 2.0, TAIL_QUARTER, ["bias"] * 6),
     tap("p"),
     mos("XM0_D", "n", 0.8, 2.0, TAIL_QUARTER, ["bias"] * 6),
-    mos("XM8", "n", 1.5, 0.5, ["sn", "outn", "sn"], ["vbnc", "vbnc"]),
-    mos("XM10", "n", 1.7, 4.0, ["vssa", "sn", "vssa"], ["cmc", "cmc"]),
+    mos("XM8", "n", 2.0, 0.5, ["sn", "outn", "sn", "outn", "sn"], ["vbnc"] * 4),
+    mos("XM10", "n", 3.0, 3.0, ["vssa", "sn", "vssa", "sn", "vssa"], ["cmc"] * 4),
     tap("p"),
     mos("XNJ_XNR_O", "n", 0.84, 0.15, ["outp", "rpa", "vcm", "rna", "outn"],
         ["phi1", "phi2", "phi2", "phi1"], lvt=True),
     mos("XNJ_XNR_C", "n", 0.84, 0.15, ["vbref", "rpb", "cmc", "rnb", "vbref"],
         ["phi2", "phi1", "phi1", "phi2"], lvt=True),
-    mos("XNH1_XNH2", "n", 4.0, 0.15, ["outp", "vcm", "outn"], ["hold", "hold"], lvt=True),
-    mos("XNH3", "n", 0.84, 0.15, ["vbref", "cmc"], ["hold"], lvt=True),
     tap("p", channel=True),
 ]
 
-# XMB2 and XMR1 share the centre of the top row.
-TOP_CENTRE = mos("XMB2_XMR1", "p", 3.0, 1.0, ["vbp", "vdda", "rf"], ["vbp", "vbp"])
+# XMB2 and XMR1 share the centre of the top row. XMB6, the power-down pulls
+# and the NMOS hold switches sit in the top row too, which keeps ota1 no
+# longer than the room between the macro's fixed rows.
+TOP_CENTRE = mos("XMB2_XMR1", "p", 5.0, 0.5, ["vbp", "vdda", "rf"], ["vbp", "vbp"])
 
 TOP_LEFT = [
     tap("p", channel=True),
+    mos("XMB6", "n", 0.42, 2.0, ["vbnc", "vssa"], ["vbnc"]),
+    mos("XMH2_XMP1", "n", 0.42, 0.15, ["ramp", "vssa", "bias"], ["pd", "pd"]),
+    mos("XMP2_XMP3", "n", 0.42, 0.15, ["vbref", "vssa", "vbnc"], ["pd", "pd"]),
+    tap("p"),
     mos("XMB0_XMB1", "n", 0.8, 2.0,
         ["vssa", "bias", "vssa", "vbp", "vssa", "vbp", "vssa"], ["bias"] * 6),
     tap("p"),
     mos("XMB1_XMB3_XMR5", "n", 0.8, 2.0,
-        ["vssa", "vbp", "vssa", "vbpc", "vssa", "rt", "vssa", "rt"], ["bias"] * 7),
+        ["vbp", "vssa", "vbpc", "vssa", "rt", "vssa", "rt"], ["bias"] * 6),
     tap("p", channel=True),
     {"type": "space", "w": 1.5},
     tap("n"),
-    mos("XMB4", "p", 0.6, 2.0, ["vbpc", "vdda"], ["vbpc"]),
+    mos("XMB4", "p", 1.0, 1.0, ["vbpc", "vdda"], ["vbpc"]),
     mos("XMP4_XMP5", "p", 0.42, 0.15, ["vbp", "vdda", "vbpc"], ["pdb", "pdb"]),
-    mos("XMH1", "p", 0.42, 8.0, ["ramp", "vdda"], ["vbp"]),
-    mos("XMB5", "p", 1.5, 1.0, ["vbnc", "vdda"], ["vbp"]),
-    mos("XMR2", "p", 3.25, 0.5, ["rf", "vbref", "rf"], ["vbpc", "vbpc"]),
+    mos("XMH1", "p", 0.42, 2.5, ["ramp", "vdda"], ["vbp"]),
+    mos("XMB5", "p", 1.5, 0.5, ["vbnc", "vdda"], ["vbp"]),
     tap("n"),
-    mos("XM5", "p", 3.25, 0.5, ["fp", "outp", "fp", "outp", "fp"], ["vbpc"] * 4),
-    mos("XM3", "p", 3.0, 1.0, ["vdda", "fp", "vdda", "fp"], ["vbp"] * 3),
+    mos("XMR2", "p", 4.0, 0.35, ["rf", "vbref"], ["vbpc"]),
+    mos("XM5", "p", 4.0, 0.35, ["fp", "outp", "fp", "outp", "fp"], ["vbpc"] * 4),
+    mos("XM3", "p", 5.0, 0.5, ["vdda", "fp", "vdda", "fp", "vdda"], ["vbp"] * 4),
 ]
 
 TOP_RIGHT = [
-    mos("XM4", "p", 3.0, 1.0, ["fn", "vdda", "fn", "vdda"], ["vbp"] * 3),
-    mos("XM6", "p", 3.25, 0.5, ["fn", "outn", "fn", "outn", "fn"], ["vbpc"] * 4),
+    mos("XM4", "p", 5.0, 0.5, ["vdda", "fn", "vdda", "fn", "vdda"], ["vbp"] * 4),
+    mos("XM6", "p", 4.0, 0.35, ["fn", "outn", "fn", "outn", "fn"], ["vbpc"] * 4),
     tap("n"),
     mos("XPJ_XPR_O", "p", 0.42, 0.35, ["outp", "rpa", "vcm", "rna", "outn"],
         ["phi1b", "phi2b", "phi2b", "phi1b"], lvt=True),
@@ -348,6 +349,10 @@ TOP_RIGHT = [
         ("sky130_fd_sc_hd__nand2_1", {"A": "pdb", "B": "ramp", "Y": "hold"}),
         ("sky130_fd_sc_hd__inv_1",   {"A": "hold", "Y": "run"}),
     ]},
+    tap("p"),
+    mos("XNH1_XNH2", "n", 4.0, 0.15, ["outp", "vcm", "outn"], ["hold", "hold"], lvt=True),
+    mos("XNH3", "n", 0.84, 0.15, ["vbref", "cmc"], ["hold"], lvt=True),
+    tap("p", channel=True),
 ]
 
 # name, top plate, bottom plate, side in um, mirrored
