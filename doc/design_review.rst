@@ -313,6 +313,13 @@ finding is kept below with its fix and the run that covers it.
      - Boost PMOS gate pulled to the bottom plate, held cascode nodes,
        break-before-make phases at both edges (failures 1.16 and 1.17).
      - Row ``switch_voltage`` at 1.95 V, stress bench, every corner.
+   * - R5.2
+     - The stage-1 residue bent by 1.6 mV at ss, 1.7 V, 70 C, unseen by
+       a read 1 ns before the clock edge on five levels a segment.
+     - serious
+     - ota1 stacks resized for headroom, residue read at the fall of
+       phi2e on 39 levels (failure 1.18).
+     - Row ``residue`` at every corner and crossing.
    * - R5.3
      - The datasheet misstated trim_limit, the stage-2 pairs' dither, the
        code at zero input and valid after wake-up.

@@ -120,13 +120,12 @@ is named.
    it, but its replica must then be matched again (failure 1.10), so the
    case stands in ``signoff/pending`` with its figure.
 
-1.15 Stage-1 output common mode at -11.3 mV at ff, 1.7 V, 70 C (open).
+1.15 Stage-1 output common mode at -11.3 mV at ff, 1.7 V, 70 C.
    With the 7 uA stage-1 bias of failure 1.13 the output common mode of
-   the drawn stage 1 settles at -11.3 mV from both rails at that crossing,
-   so cm_clocks reads 99 against 10 (startup, crossing ff_hot_low,
-   extracted). With 5 uA it read 5 clocks. The replica's vbref needs a
-   small shift, which changes the drawn OTA and was not done; the case
-   stands in ``signoff/pending`` with its figure.
+   the drawn stage 1 settled at -11.3 mV from both rails at that crossing,
+   so cm_clocks read 99 against 10 (startup, crossing ff_hot_low,
+   extracted). With 5 uA it read 5 clocks. The OTA of failure 1.18, with
+   its new replica, settles there at -0.3 mV in 6 clocks.
 
 1.16 Bootstrapped switches holding 1.8 V devices at 2.5 V.
    XMT's gate was pulled to vssa through a cascode while its source rode
