@@ -65,10 +65,10 @@ marked in bold.
      - Limit
    * - loop
      - pm1_deg (ota1_pm)
-     - 91.0
-     - 89.2
-     - 91.7
-     - 88.8
+     - 92.3
+     - 90.1
+     - 93.4
+     - 89.5
      - at least 60
    * - loop
      - pm2_deg (ota2_pm)
@@ -87,16 +87,16 @@ marked in bold.
    * - loop
      - cm_pm_deg (ota_cm_pm)
      - 106.0
-     - 97.6
+     - 97.4
      - 103.4
-     - 96.3
+     - 95.7
      - at least 60
    * - loop
      - gain1_db
-     - 54.0
-     - 57.3
-     - 56.5
-     - 60.3
+     - 55.6
+     - 55.2
+     - 56.3
+     - 56.7
      -
    * - loop
      - gain2_db
@@ -114,18 +114,25 @@ marked in bold.
      - at least 52
    * - startup
      - boot_clocks (boot_start)
-     - 2
-     - 2
-     - 2
-     - 2
+     - 1
+     - 1
+     - 1
+     - 1
      - at most 10
    * - startup
      - cm_clocks (cm_start), stage 1 / stage 2
-     - 4 / 7
-     - **99** / 5
-     - 5 / 4
+     - 6 / 7
+     - 6 / 5
+     - 4 / 4
      - 4 / 6
      - at most 10
+   * - residue
+     - error_mv (residue)
+     - 0.166
+     - 0.097
+     - 0.185
+     - 0.013
+     - at most 1.2
    * - comparator
      - threshold error, subadc upper / lower (mV)
      - 0 / 0
@@ -261,11 +268,14 @@ marked in bold.
      - at most 100
 
 The comparator thresholds are read in 5 mV steps (failure 4.7). The loop,
-startup, refbuf, trim and trimspan figures are from runs made after the
-last change to their cells (the trim current of failure 3.12 and the 7 uA
-stage-1 bias of failure 1.13); the comparator, clock, bias and powerdown
-figures from runs made before those changes, which do not touch their
-cells or, in power-down, carry no current.
+startup and residue figures are from runs of the current design, after the
+switch and OTA changes of failures 1.16 to 1.18. The refbuf and trim
+figures are from runs made after the last change to their cells (the trim
+current of failure 3.12). The trimspan figures are from runs made before
+the changes of failures 1.16 to 1.18 to the stage-1 MDAC it holds, and were
+not repeated. The comparator, clock, bias and powerdown figures are from
+earlier runs and were not repeated. The first three benches hold none of
+the changed cells, and the power-down run holds them switched off.
 
 3. Wake-up from discharged and charged decoupling
 -------------------------------------------------
@@ -275,7 +285,8 @@ the three domains) started at 0 V and at VDDA instead of at the power-down
 operating point (``benches/wakedecap.sp``), with trims at 98 and 30 and the
 input at +0.9 of full scale. These four runs used the reference buffer
 before the trim current of its sense side was raised (failure 3.12) and
-stage 1 at its former 5 uA bias (failure 1.13), and were not repeated.
+stage 1 at its former 5 uA bias (failure 1.13), with the switch and OTA
+before failures 1.16 to 1.18, and were not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -305,21 +316,18 @@ stage 1 at its former 5 uA bias (failure 1.13), and were not repeated.
 4. Findings
 -----------
 
-Three rows missed at a crossing. The trim span of both stages read 1.68%
-at ss_cold_lowrc, because it follows the res_high_po corner. The sense side
+Four rows missed at a crossing, and three of them are met now. The trim
+span of both stages read 1.68% at ss_cold_lowrc, because it follows the
+res_high_po corner. The sense side
 of each reference servo now takes more of the trim current (failure 3.12),
 and the rows ``trim_span`` and ``trim_span2`` of ``signoff/crossings.toml``
 hold that case. The back-end loop gain reads 51.55 dB at ss_hot_low against
-52 dB, and with the 7 uA stage-1 bias the stage-1 output common mode
-settles at -11.3 mV at ff_hot_low, so ``cm_start`` reads 99 there (5
-clocks at 5 uA). Both are listed in ``signoff/pending`` with their
-figures.
+52 dB, which is listed in ``signoff/pending`` with its figure.
 
-The residue bench joined the crossings later and was run at ss_hot_low
-only, where the stage-1 residue misses its row: its largest distance from
-the line of its segment is 1.63 mV at D = -1 and 1.46 mV at D = +1,
-against 1.2 mV, and 0.05 mV at D = 0. Both outer distances sit at the
-full-scale end of the segment, where the stage-1 output swings to 0.6 V,
-and the rest of each outer segment bows within 0.62 mV of its line. The row
-``residue`` of ``signoff/crossings.toml`` holds this case, and it is
-listed in ``signoff/pending``.
+With the 7 uA stage-1 bias the stage-1 output common mode settled at
+-11.3 mV at ff_hot_low, so ``cm_start`` read 99 there. The stage-1 residue,
+read at the fall of phi2e, lay 1.63 mV from its segment line at
+ss_hot_low, at the full-scale ends of the outer segments, because the
+cascodes of ota1 ran out of headroom there. The OTA of failure 1.18 meets
+both rows: the common mode settles at -0.3 mV in 6 clocks, and the residue
+reads 0.166 mV.
