@@ -9,14 +9,13 @@ non-zero when a figure cannot be made.
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import capture, linearity, power, residue, wake
-from .waves import MeasurementError, column, read_scalars, read_table
+from .waves import MeasurementError, column, read_scalars, read_table, run_folder
 
 LEVEL_STEP = 1e-3
 SETTLE_BEFORE = 10e-9
@@ -264,11 +263,7 @@ def powerdown(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a converter testbench")
     parser.add_argument("bench", choices=["adc", "wake", "residue", "dacstep", "trimspan", "powerdown"])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    options = parser.parse_args(argv)
-    if not options.dir:
-        parser.error("give --dir or set SIGNOFF_DIR")
-    folder = Path(options.dir)
+    options, folder = run_folder(parser, argv)
     try:
         if options.bench == "adc":
             figures = adc(folder)

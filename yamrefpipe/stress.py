@@ -10,13 +10,12 @@ run. Exits non-zero when a figure cannot be made.
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .waves import MeasurementError, read_table
+from .waves import MeasurementError, read_table, run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -183,11 +182,7 @@ def stress_bench(folder, deck=ROOT / "benches/stress.sp", mdac=ROOT / "cells/mda
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="device voltages of the bootstrapped switches")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    options = parser.parse_args(argv)
-    if not options.dir:
-        parser.error("give --dir or set SIGNOFF_DIR")
-    folder = Path(options.dir)
+    _, folder = run_folder(parser, argv)
     try:
         figures, worst = stress_bench(folder)
     except (MeasurementError, KeyError) as error:

@@ -2,6 +2,7 @@
 # waves.py   reading ngspice tables written by the testbenches
 # ============================================================================
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -56,3 +57,12 @@ def column(table, name):
     if name.lower() not in table:
         raise MeasurementError(f"the table has no column {name}")
     return table[name.lower()]
+
+
+def run_folder(parser, argv=None):
+    """Options of a bench script and the run folder, from --dir or $SIGNOFF_DIR."""
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    options = parser.parse_args(argv)
+    if not options.dir:
+        parser.error("give --dir or set SIGNOFF_DIR")
+    return options, Path(options.dir)
