@@ -737,14 +737,14 @@ and CI prints that list. The items below are open in this release.
        Four attempts are recorded.
    * - Crossing corners
      - The back-end loop gain reads 51.55 dB at ss, 1.7 V, 70 C (limit
-       52 dB), and the stage-1 output common mode takes 99 clocks at ff,
-       1.7 V, 70 C (limit 10), both outside CI (``doc/crossings.rst``).
-       The crossings were not run again after the refbuf's sense side was
-       biased for the doubled trim span.
+       52 dB), outside CI (``doc/crossings.rst``). The loop, startup and
+       residue benches were run there on the current design. The trimspan
+       runs and the wake runs with charged decoupling there predate the
+       switch and OTA changes of failures 1.16 to 1.18.
    * - Drawn-block rows
-     - The residue, settling and stage-1 phase-margin rows are met on the
-       extracted mdac1, but their benches also hold cells that are not
-       drawn, so they stand as schematic items.
+     - The residue, settling, switch-voltage and stage-1 phase-margin rows
+       are met on the extracted mdac1, but their benches also hold cells
+       that are not drawn, so they stand as schematic items.
    * - Controller reset
      - The controller has no reset synchroniser, so the system must
        release ``rst_n`` clear of both clock edges (failure 5.4).

@@ -187,14 +187,20 @@ models) holds every locked row but the residue, the project's own rows,
 the mismatch rows, the model bench, the controller's bench and its flow.
 `signoff/mdac1.toml` (kind analog) holds the drawn stage-1 MDAC with DRC,
 LVS and extraction, the locked residue row, and the project's rows on the
-drawn block (settling and the stage-1 phase margin). Every bench runs at
+drawn block (settling, the switch device voltage and the stage-1 phase
+margin). Every bench runs at
 tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and ff_hot (ff,
 1.9 V, 70 C, low R and C), except the powerdown bench (ff_hot only), the
 adc bench's power row (tt only), the block mismatch rows (8 fixed seeds at
 tt), and the controller and flow benches, which no corner reaches. The
 model bench runs 27 times: 8 seeds and the nominal run at each corner. In
 both configurations mdac1 is simulated from its extraction and every other
-cell from its schematic.
+cell from its schematic. The residue bench steps 39 DC levels, one a clock,
+and reads stage 1 at the fall of stage 2's phi2e, which is the value stage
+2 keeps; each comparator segment gets its own line. The stress bench drives
+a full-scale input with each leg at both ends of its range through 100 ohm
+a side and prints the largest |VGS|, |VGD| and |VDS| of every 1.8 V device
+in the six bootstrapped switches.
 
 The model bench (`yamrefpipe/blockruns.py` with the decks in
 `benches/model/`, then `yamrefpipe/model.py`) runs short decks through the
@@ -281,7 +287,8 @@ figure, including the wake bench with the reference decoupling started at
 The measurements and scripts in `yamrefpipe/`, `flow/` and `tools/` have
 their own tests in `tests/`, run by `make pytest`: raw-bit capture and
 alignment, the controller's codes against that alignment, code errors,
-wake count, residue fit, power, the block-run parsers, the model (an ideal
+wake count, residue fit and its read at the fall of phi2e, switch device
+voltages, power, the block-run parsers, the model (an ideal
 converter reaches the ideal SNDR, a known C1/C2 error gives its INL, the
 loop converges from both sides, a garbled table fails), the controller's
 Python reference against the alignment, and the flow's report reader. Four
