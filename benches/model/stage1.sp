@@ -93,9 +93,9 @@ rdcc  xdut.@CMC@ xdut.@VBREF@ 1e10
 .save v(o1p) v(o1n) v(xdut.sump) v(xdut.sumn) v(inpd) v(innd) v(clk) v(dp) v(dn)
 
 * Conversion k is sampled until phi1e falls, 101 ns after clock edge k, and
-* read 1 ns before the clock edge that ends its amplification, as in the
-* residue bench. The next stage's early phase falls 1 ns after that edge, and
-* its coupling moves the output by up to 0.1%.
+* read 1 ns before the clock edge that ends its amplification. The next
+* stage's early phase falls 1 ns after that edge, and its coupling moves the
+* output by up to 0.1%.
 .control
 set num_threads=1
 run
