@@ -192,7 +192,10 @@ is named.
    at tt, ss_cold and ff_hot (extracted, loop). The output common mode
    settles at 2.6, 3.0 and 3.1 mV at tt, ss_cold and ff_hot and -0.3 mV at
    ff_hot_low, with cm_start at 5, 5, 5 and 6 clocks (extracted, startup),
-   which also closes failure 1.15.
+   which also closes failure 1.15. In the clean-clone CI run of a1f7aa4
+   the residue read at the fall of phi2e is 0.071, 0.185 and 0.0047 mV
+   from its lines at tt, ss_cold and ff_hot, cm_start 5 clocks at each,
+   and the largest switch device voltage 1.83, 1.84 and 1.92 V (extracted).
 
 2. Comparators, clocks and bias
 -------------------------------

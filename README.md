@@ -62,8 +62,8 @@ summing-node routes of the two sides are mirror images.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of 2026-12-21 on commit
-4e4124e (both `signoff run`s inside `.ci/run`). In every bench the stage-1
+The figures below come from the clean-clone CI run of 2026-12-22 on commit
+a1f7aa4 (both `signoff run`s inside `.ci/run`). In every bench the stage-1
 MDAC is simulated from its extracted layout (capacitance only) and every
 other cell from its schematic with estimated wire loads. The
 whole-converter benches run the controller's RTL through d_cosim. The full
@@ -75,27 +75,28 @@ project at the three corners.
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | function_tt | adc.error_lsb | at most 2 LSB | 0.72 | | |
-| function | adc.error_lsb | at most 4 LSB | 0.72 | 0.78 | 0.55 |
-| power | adc.power_mw | at most 8 mW | 1.89 | | |
-| pd_current | powerdown.current_ua | at most 5 uA | | | 0.34 |
+| function | adc.error_lsb | at most 4 LSB | 0.72 | 0.84 | 0.91 |
+| power | adc.power_mw | at most 8 mW | 1.84 | | |
+| pd_current | powerdown.current_ua | at most 5 uA | | | 0.37 |
 | pd_pin | powerdown.pin_excursion_mv | at most 100 mV | | | 0 |
-| wake | wake.clocks | at most 20 | 12 | 13 | 11 |
-| residue (drawn block) | residue.error_mv | at most 1.2 mV | 0.11 | 0.19 | 0.15 |
-| settling (drawn block) | residue.settle_error_pct | at most 0.01% | 0.0025 | 0.0074 | 0.0019 |
-| ota1_pm, ota1_pm_drawn | loop.pm1_deg | at least 60 deg | 89.2 | 93.3 | 88.2 |
+| wake | wake.clocks | at most 20 | 11 | 13 | 11 |
+| residue (drawn block) | residue.error_mv | at most 1.2 mV | 0.071 | 0.185 | 0.0047 |
+| settling (drawn block) | residue.settle_error_pct | at most 0.01% | 0.0072 | 0.0068 | 0.0040 |
+| switch_voltage (drawn block) | stress.device_v | at most 1.95 V | 1.83 | 1.84 | 1.92 |
+| ota1_pm, ota1_pm_drawn | loop.pm1_deg | at least 60 deg | 90.0 | 95.1 | 88.9 |
 | ota2_pm | loop.pm2_deg | at least 60 deg | 88.9 | 91.5 | 88.0 |
 | otabe_pm | loop.pmbe_deg | at least 60 deg | 89.0 | 90.7 | 88.6 |
-| ota_cm_pm | loop.cm_pm_deg | at least 60 deg | 98.8 | 100.5 | 98.5 |
+| ota_cm_pm | loop.cm_pm_deg | at least 60 deg | 98.8 | 100.5 | 97.6 |
 | loop_gain_be | loop.gainbe_db | at least 52 dB | 53.95 | 53.64 | 53.01 |
 | refbuf_pm | refbuf.pm_deg | at least 60 deg | 73.6 | 71.3 | 72.8 |
-| boot_start | startup.boot_clocks | at most 10 | 2 | 2 | 2 |
-| cm_start | startup.cm_clocks | at most 10 | 5 | 6 | 5 |
+| boot_start | startup.boot_clocks | at most 10 | 1 | 2 | 1 |
+| cm_start | startup.cm_clocks | at most 10 | 5 | 5 | 5 |
 | trim_span | trimspan.trim_span_pct | at least 2.0% | 7.79 | 6.49 | 9.11 |
-| trim_span2 | trimspan.trim_span2_pct | at least 2.0% | 7.78 | 6.50 | 9.11 |
+| trim_span2 | trimspan.trim_span2_pct | at least 2.0% | 7.79 | 6.49 | 9.11 |
 | dither_span | dacstep.dither_lsb | at least 1 LSB | 14.7 | 15.3 | 14.1 |
 | dither_span2 | dacstep.dither2_lsb | at least 1 LSB | 14.5 | 15.0 | 14.0 |
-| capture_margin | adc.margin_ns | at least 40 ns | 97.5 | 96.9 | 98.0 |
-| wake_capture_margin | wake.margin_ns | at least 40 ns | 95.4 | 96.6 | 96.3 |
+| capture_margin | adc.margin_ns | at least 40 ns | 97.6 | 96.8 | 98.0 |
+| wake_capture_margin | wake.margin_ns | at least 40 ns | 96.0 | 96.8 | 96.3 |
 
 The model, the controller and the flow give the next rows. The model rows
 with seeds give the worst of 8 seeds at each corner; the nominal runs meet
@@ -103,12 +104,12 @@ every one of them.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| sndr (8 seeds) | model.sndr_db | at least 56 dB | 58.7 | 52.0 (not met) | 58.9 |
-| inl (8 seeds) | model.inl_lsb | at most 1.0 LSB | 0.54 | 1.73 (not met) | 0.75 |
+| sndr (8 seeds) | model.sndr_db | at least 56 dB | 58.3 | 52.0 (not met) | 59.2 |
+| inl (8 seeds) | model.inl_lsb | at most 1.0 LSB | 0.58 | 1.74 (not met) | 0.47 |
 | convergence (8 seeds) | model.conversions | at most 16384 | 4952 | not reached in 2 | 4490 |
-| inl_nominal | model.inl_lsb | at most 1.0 LSB | 0.43 | | |
-| model_agreement | model.gain_error_pct | at most 0.1% | 0.0069 | 0.0105 | 0.0087 |
-| dac_step1_mismatch (8 seeds) | model.step1_untrimmed_pct | at most 1.5% | 4.36 | 4.61 | 4.11 (not met) |
+| inl_nominal | model.inl_lsb | at most 1.0 LSB | 0.37 | | |
+| model_agreement | model.gain_error_pct | at most 0.1% | 0.0046 | 0.0070 | 0.0004 |
+| dac_step1_mismatch (8 seeds) | model.step1_untrimmed_pct | at most 1.5% | 4.32 | 4.61 | 4.08 (not met) |
 | dac_step2_mismatch (8 seeds) | model.step2_untrimmed_pct | at most 1.5% | 7.54 | 7.76 | 7.52 (not met) |
 | ctrl_bench | ctrl.failures | 0 | 0 | | |
 | ctrl_reset | ctrl.unknown_outputs | 0 | 0 | | |
@@ -116,12 +117,12 @@ every one of them.
 | flow_slack_fast | flow.slack_fast_ns | at least 0 ns | 0.28 | | |
 | flow_violations | flow.violations | 0 | 0 | | |
 
-In the nominal runs the model gives 59.4 to 60.0 dB of SNDR and 0.38 to
-0.58 LSB of INL after calibration, with 156 to 203 uV rms of
+In the nominal runs the model gives 59.4 to 59.9 dB of SNDR and 0.18 to
+0.46 LSB of INL after calibration, with 163 to 210 uV rms of
 input-referred thermal noise (an estimate from .noise). In 22 of the 24
 seeds the references stay inside the trim span, and calibration takes
-them from 2.7 to 7.4 LSB of INL at mid-code trims to at most 0.75 LSB
-within 3020 to 4952 idle conversions. In seeds 2 and 6 at ss_cold a trim
+them from 2.7 to 7.5 LSB of INL at mid-code trims to at most 0.58 LSB
+within 2978 to 4952 idle conversions. In seeds 2 and 6 at ss_cold a trim
 code stops at 0 (section 5).
 
 The remaining mismatch rows run 8 fixed seeds at tt on their block
@@ -133,16 +134,16 @@ benches.
 | reference_mismatch | refbuf.domain_error_pct | at most 0.7% | 1.00 to 4.31 (not met) | 3 |
 
 The adc bench also prints the offset and gain error of the sixteen codes
-against the ideal transfer from its own reference inputs: -0.03, -0.15
-and 0.04 LSB of offset and -0.38%, -0.99% and 0.07% of gain at tt, ss_cold
+against the ideal transfer from its own reference inputs: -0.03, -0.09
+and 0.16 LSB of offset and -0.38%, -1.00% and 0.02% of gain at tt, ss_cold
 and ff_hot. The controller's codes agreed with a Python alignment of the
 same raw bits in every adc and wake run. At mid-code the stage-1 DAC step
-is 257.3 LSB of the back end at tt, and trim codes 0 and 127 move it to
-236.8 and 277.3 LSB (trimspan bench), about 0.12% a code.
+is 257.2 LSB of the back end at tt, and trim codes 0 and 127 move it to
+236.7 and 277.2 LSB (trimspan bench), about 0.12% a code.
 
 The drawn stage-1 MDAC passes DRC in the kit's KLayout deck and in Magic's
-full rules, and LVS in netgen (372 devices, 26 ports), in 263.6 x 220.4 um
-(58105 um2 by signoff's count). Its rows are met with mdac1 extracted, and
+full rules, and LVS in netgen (496 devices, 26 ports), in 264.6 x 220.7 um
+(58387 um2 by signoff's count). Its rows are met with mdac1 extracted, and
 they stand in `signoff/pending` only because their benches also hold cells
 that are not drawn (section 5).
 
@@ -225,47 +226,50 @@ reset test that counts every unknown output. `flow/run.sh` takes it
 through the stock OpenROAD flow on sky130hd with the slow and fast Liberty,
 a 5% derate and the interface delays of both clock edges.
 
-The clean-clone CI run of commit 4e4124e took 68 minutes on eight cores
+The clean-clone CI run of commit a1f7aa4 took 86 minutes on eight cores
 with an empty HOME, against the 60 aimed at. Its models configuration took
-54 minutes for its benches and 12 for its fault phase, and the drawn
-block's configuration 25 minutes, side by side. Both ended with SIGNOFF
+72 minutes for its benches and 12 for its fault phase, and the drawn
+block's configuration 69 minutes, side by side. Both ended with SIGNOFF
 OPEN, and every planted fault was caught. signoff starts the benches in
-the order of the rows in the locked limits file, so the 27 model runs go
-first and the whole-converter runs start about 20 minutes in. In the fault
-phase the CMFB fault reruns the start-up bench at three corners on two
-cores, which takes two rounds of 5 to 7 minutes. The time of each bench
-run is given below in minutes. Where a bench prints ngspice's own
-analysis time (adc, wake, powerdown, residue, dacstep, trimspan) that is
-given; the model bench gives the sum of its decks' CPU times, and the
-others the wall time. Seven to nine runs shared the eight cores. The
-target is the plan's CPU time a run.
+the order of the rows in the locked limits file, so the whole-converter
+runs go first. In the fault phase the CMFB fault reruns the start-up bench
+at three corners on two cores. The time of each bench run is given below
+in minutes. Where a bench prints ngspice's own analysis time (adc, wake,
+powerdown, residue, stress, dacstep, trimspan) that is given; the model
+bench gives the sum of its decks' CPU times, and the others the wall time.
+Seven to nine runs shared the eight cores. The target is the plan's CPU
+time a run; the stress bench has none in the plan.
 
 | Bench | Target | tt | ss_cold | ff_hot | Seeds |
 |---|---|---|---|---|---|
-| adc (with d_cosim) | 20 | 24.4 | 28.9 | 23.7 | |
-| wake (with d_cosim) | 20 | 22.6 | 27.7 | 21.1 | |
-| powerdown | 2 | | | 1.9 | |
-| residue (drawn block) | 12 | 12.9 | 13.8 | 10.2 | |
-| dacstep | 3.5 | 5.2 | 5.2 | 4.9 | |
-| trimspan | 6 | 12.9 | 12.9 | 11.7 | |
-| startup | 2 | 5.6 | 7.0 | 5.5 | |
-| loop (each configuration) | 1.5 | 0.4 | 0.5 | 0.6 | |
-| refbuf | 1.5 | 0.3 | 0.3 | 0.3 | 0.3 at tt |
-| comparator | 1.5 | | | | 0.6 to 0.8 at tt |
-| model, nominal | 8 | 5.2 | 5.6 | 4.5 | |
-| model, seeded | 3 | | | | 2.8 to 4.6 at each corner |
-| ctrl | 1 | 0.7 | | | |
-| flow | 10 | 5.4 | | | |
+| adc (with d_cosim) | 20 | 32.0 | 33.9 | 30.7 | |
+| wake (with d_cosim) | 20 | 28.9 | 30.5 | 27.3 | |
+| powerdown | 2 | | | 2.2 | |
+| residue (drawn block) | 12 | 37.1 | 37.9 | 31.0 | |
+| stress (drawn block) | | 5.8 | 6.0 | 5.5 | |
+| dacstep | 3.5 | 5.2 | 6.1 | 4.9 | |
+| trimspan | 6 | 17.8 | 16.2 | 15.1 | |
+| startup | 2 | 9.4 | 9.4 | 8.9 | |
+| loop (each configuration) | 1.5 | 0.6 | 1.2 | 1.5 | |
+| refbuf | 1.5 | 0.4 | 0.4 | 0.5 | 0.3 at tt |
+| comparator | 1.5 | | | | 0.7 to 1.7 at tt |
+| model, nominal | 8 | 8.4 | 8.3 | 7.7 | |
+| model, seeded | 3 | | | | 5.4 to 6.8 at each corner |
+| ctrl | 1 | 0.9 | | | |
+| flow | 10 | 7.7 | | | |
 
-Alone on the machine the adc bench takes 21.0 CPU-minutes and the wake
-bench 18.8 at tt; in CI they shared the cores with six other runs. ngspice
-lowers the truncation tolerance trtol from 7 to 1 in a deck that holds any
-XSPICE device, which the controller's d_cosim instance and bridges are,
-and ignores a trtol option there. The whole-converter decks set
-`xtrtol=7`, which brought the adc bench from 28580 to 13202 timepoints
-at tt (failure 5.7). The model's seeded runs take 2.3 to 3.4 minutes
-alone and more when 27 start together. The CI time is still over its
-target.
+The residue bench's target was set for five levels a comparator segment;
+it now steps 39 levels, one a clock, so that the ends of each segment are
+resolved, and it takes about three times as long. The adc, wake,
+trimspan, startup and model benches ran 25 to 60% slower than in the
+previous CI run on their own settings; that run had the smaller stage-1
+OTA (372 extracted devices against 496) and the shorter residue runs
+beside it, and which of the two made the difference was not measured.
+ngspice lowers the truncation tolerance trtol from 7 to 1 in a deck that
+holds any XSPICE device, which the controller's d_cosim instance and
+bridges are, and ignores a trtol option there. The whole-converter decks
+set `xtrtol=7`, which brought the adc bench from 28580 to 13202
+timepoints at tt (failure 5.7). The CI time is over its target.
 
 The whole-converter benches use gear integration, because at ngspice's
 default a StrongARM could resolve the wrong way far from its threshold.
@@ -310,10 +314,12 @@ DAC steps are not met (failure 3.11). With the doubled trim span the
 model's SNDR, INL and convergence rows are met at every seed at tt and
 ff_hot, but seeds 2 and 6 at ss_cold still stop at a trim rail (failure
 5.1, four attempts in `signoff/attempts/`). The clean-clone CI run takes
-68 minutes against the 60 aimed at (section 4). The back-end loop gain
-misses its row by 0.45 dB at the ss, 1.7 V, 70 C crossing, and the
-stage-1 common mode its start-up row at ff, 1.7 V, 70 C; the crossings
-were not run again after the refbuf change. The controller needs its
+86 minutes against the 60 aimed at (section 4). The back-end loop gain
+misses its row by 0.45 dB at the ss, 1.7 V, 70 C crossing. The loop,
+startup and residue benches were run at the crossings on the current
+design; the trimspan runs and the wake runs with charged decoupling there
+predate the bootstrapped-switch and stage-1 OTA changes of failures 1.16
+to 1.18. The controller needs its
 reset released clear of both clock edges (failure 5.4). The design review
 and its coverage are in `doc/design_review.rst`, and the design failures
 met so far in `doc/failures.rst`.
